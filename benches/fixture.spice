@@ -1,0 +1,41 @@
+* SUPPLIES
+* the stage and the bench cells have their own sources so that each power is measured apart
+vdd vdd 0 {vdd}
+vpa vdd_pa 0 {vdd}
+vbench vbench 0 {vdd}   $ bench cells: reference, control buffers, bridges
+
+* 6 MHZ REFERENCE
+* first rising edge at 20.5 ns, then every 166.667 ns
+vref_src ref_src 0 pulse(0 {vdd} 20n 1n 1n 82.33n 166.667n)
+rref_src ref_src ref_in 50
+xref_buf ref_clk ref_in vbench 0 sg13g2_buf_4
+
+* CARRIER AND ANTENNA
+vrf rf_src 0 sin(0 0.4 922meg)
+rrf rf_src rf_in 50
+rant rf_out 0 50
+
+* RESET
+vrst rst_src 0 pwl(0 0 10n 0 11n {vdd})
+rrst rst_src rst_in 1k
+xrst_buf rst_n rst_in vbench 0 sg13g2_buf_1
+
+* CALIBRATION REFERENCES
+vcm_src cm_src 0 {vcal_cm}
+rcm_src cm_src vcal_cm 1k
+ccm vcal_cm 0 2p
+vrefc_src refc_src 0 {vcal_ref}
+rrefc_src refc_src vcal_ref 1k
+crefc vcal_ref 0 2p
+
+* COMPARATOR CLOCK
+* the inverted reference gated by comp_gate, so the comparator evaluates while the reference is low
+xcomp_clk comp_clk ref_clk comp_gate vbench 0 sg13g2_nor2b_1
+
+* BRIDGES FOR THE DATA SOURCE
+.model bits_in adc_bridge in_low=0.5 in_high=0.6 rise_delay=10p fall_delay=10p
+.model bits_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
+
+* HARKO
+xcore vdd vdd_pa 0 rf_in rf_out ref_clk data rate1 rate0 div_run cal_on bias_on
++ code3 code2 code1 code0 comp_clk vcal_cm vcal_ref comp_out bit_clk harko_core

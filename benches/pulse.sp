@@ -1,0 +1,45 @@
+HARKO single pulse at 0.3 Mb/s after a long gap, code 15
+.include $ROOT/cells/harko_core.spice
+.include $ROOT/cells/rz_divider.spice
+.include $ROOT/cells/pa_stage.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param vcal_cm=0.8 vcal_ref=0.9
+.include $ROOT/benches/fixture.spice
+
+* STATIC CONTROLS
+* rate 11 divides by 20; code 15; no calibration
+xtie_rate1 rate1 vbench 0 sg13g2_tiehi
+xtie_rate0 rate0 vbench 0 sg13g2_tiehi
+xtie_code3 code3 vbench 0 sg13g2_tiehi
+xtie_code2 code2 vbench 0 sg13g2_tiehi
+xtie_code1 code1 vbench 0 sg13g2_tiehi
+xtie_code0 code0 vbench 0 sg13g2_tiehi
+xtie_cal_on cal_on vbench 0 sg13g2_tielo
+xtie_comp_gate comp_gate vbench 0 sg13g2_tielo
+
+* BIAS HOLD, THEN THE DIVIDER
+* the hold starts at 30 ns and the divider at 1024 ns, so the first pulse meets a gap of about 1.16 us
+vbias_src bias_src 0 pwl(0 0 30n 0 31n {vdd})
+rbias_src bias_src bias_in 1k
+xbias_buf bias_on bias_in vbench 0 sg13g2_buf_1
+vrun_src run_src 0 pwl(0 0 1024n 0 1025n {vdd})
+rrun_src run_src run_in 1k
+xrun_buf div_run run_in vbench 0 sg13g2_buf_1
+
+* DATA SOURCE
+* a single '1', then zeros
+abits_in [bit_clk rst_n] [d_bit_clk d_bits_rst] bits_in
+abits [d_bit_clk d_bits_rst] [d_data] bits_vvp
+.model bits_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/vvp/bits_one.vvp"] delay=10p
+abits_out [d_data] [a_data] bits_out
+xdata_buf data a_data vbench 0 sg13g2_buf_1
+
+.tran 20p 1.75u 0 20p
+.save v(rf_out) v(xcore.on) v(bias_on) i(vdd) i(vpa)
+
+.control
+run
+write pulse.raw
+.endc
+.end

@@ -1,0 +1,1 @@
+"""HARKO measurement scripts: raw-file reading and the figures of the benches."""

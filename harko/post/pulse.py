@@ -1,0 +1,44 @@
+"""Figures of the pulse bench: settling and rise after a long gap, pulse energy, idle power."""
+
+import numpy as np
+
+from harko import measure
+from harko.post.common import load, main
+from harko.post.slots import bit_slots
+
+SETTLED_FROM = 40e-9   # settled part of the pulse, from its rising edge
+SETTLED_TO = 10e-9
+IDLE_AFTER = 100e-9    # idle power is taken from this long after the pulse to the end of the run
+TAIL = 20e-9           # ring-down of the tank counted into the pulse
+
+
+def supply_power(plot, vdd):
+    t = plot["time"]
+    return -(plot["i(vdd)"] + plot["i(vpa)"]) * vdd
+
+
+def body():
+    plot = load("pulse.raw")
+    t = plot["time"]
+    vdd = float(np.max(plot["v(bias_on)"]))
+    pulses = bit_slots(t, plot["v(xcore.on)"], vdd / 2)
+    if len(pulses) != 1:
+        raise measure.MeasureError(f"{len(pulses)} pulses, one expected")
+    rise, fall = pulses[0]
+
+    centres, amplitudes = measure.envelope(t, plot["v(rf_out)"])
+    final = measure.carrier_amplitude(t, plot["v(rf_out)"], rise + SETTLED_FROM, fall - SETTLED_TO)
+    measure.emit("t_settle_ns", measure.settle_time(centres, amplitudes, rise, final, 1.0, until=fall - SETTLED_TO) * 1e9)
+    measure.emit("rise_ns", measure.rise_time(centres, amplitudes, rise - 5e-9, fall - SETTLED_TO) * 1e9)
+    measure.emit("pulse_dbm", measure.dbm(final))
+
+    power = supply_power(plot, vdd)
+    idle_from = fall + IDLE_AFTER
+    idle = measure.integrate(t, power, idle_from, t[-1]) / (t[-1] - idle_from)
+    measure.emit("idle_uw", idle * 1e6)
+    spent = measure.energy(t, power, rise, fall + TAIL) - idle * (fall + TAIL - rise)
+    measure.emit("energy_pj", spent * 1e12)
+
+
+if __name__ == "__main__":
+    main(body)
