@@ -1,40 +1,55 @@
-PYTHON ?= python3
+VENV := build/venv
 VVP := build/vvp
+PYTHON := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
+export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
 
-.PHONY: all vvp test channel signoff clean
+.PHONY: all setup vvp test channel signoff clean
 
 all: vvp
 
+# PYTHON PACKAGES
+setup: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
 # LOGIC FOR D_COSIM
-vvp: $(VVP)/harko_cal.vvp $(VVP)/bits_1010.vvp $(VVP)/bits_one.vvp $(VVP)/bits_zero.vvp
+COSIM_SOURCES := benches/cosim_top.sv rtl/harko_cal.sv benches/bit_source.sv
+
+vvp: $(VVP)/harko_cal.vvp $(VVP)/cosim_1010.vvp $(VVP)/cosim_one.vvp $(VVP)/cosim_ones.vvp
 
 $(VVP)/harko_cal.vvp: rtl/harko_cal.sv
 	@mkdir -p $(VVP)
 	iverilog -g2012 -o $@ $<
 
-$(VVP)/bits_1010.vvp: benches/bit_source.sv
+# one build of the bench top for each data pattern
+$(VVP)/cosim_1010.vvp: $(COSIM_SOURCES)
 	@mkdir -p $(VVP)
-	iverilog -g2012 -P bit_source.PATTERN=4\'b1010 -P bit_source.LENGTH=4 -o $@ $<
+	iverilog -g2012 -s cosim_top -P cosim_top.PATTERN=4\'b1010 -P cosim_top.LENGTH=4 -o $@ $(COSIM_SOURCES)
 
-# one '1' after the gap, then zeros
-$(VVP)/bits_one.vvp: benches/bit_source.sv
+$(VVP)/cosim_one.vvp: $(COSIM_SOURCES)
 	@mkdir -p $(VVP)
-	iverilog -g2012 -P bit_source.PATTERN=4\'b1000 -P bit_source.LENGTH=4 -o $@ $<
+	iverilog -g2012 -s cosim_top -P cosim_top.PATTERN=4\'b1000 -P cosim_top.LENGTH=4 -o $@ $(COSIM_SOURCES)
 
-$(VVP)/bits_zero.vvp: benches/bit_source.sv
+$(VVP)/cosim_ones.vvp: $(COSIM_SOURCES)
 	@mkdir -p $(VVP)
-	iverilog -g2012 -P bit_source.PATTERN=4\'b0000 -P bit_source.LENGTH=4 -o $@ $<
+	iverilog -g2012 -s cosim_top -P cosim_top.PATTERN=4\'b1111 -P cosim_top.LENGTH=4 -o $@ $(COSIM_SOURCES)
 
 # TESTS
-test: all
+test: setup all
 	$(PYTHON) -m pytest -q tests
 
 # MAIN JOB
-channel: all
+channel: setup all
 	signoff sim signoff/harko.toml channel --corner tt
 	$(PYTHON) -m harko.plot_channel build/signoff/harko.sim.channel/spec/channel/tt doc/channel_tt.png
 
-signoff: all
+# SIGN-OFF
+signoff: setup all
 	signoff run signoff/harko.toml
 
 clean:

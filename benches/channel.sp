@@ -7,30 +7,24 @@ HARKO channel: wake-up, calibration to -4 dBm, then 1010 at 3 Mb/s
 
 * REFERENCES FOR A -4 DBM TARGET
 * the target amplitude is vcal_ref - vcal_cm plus the detector's own offset, set half a step high
-.param vcal_cm=0.8 vcal_ref=0.9
+.param vcal_cm=0.8 vcal_ref=0.93
 
 .include $ROOT/benches/fixture.spice
 
 * ENABLE
-* en rises 2 ns after the third reference edge, the worst case for synchronisation
-ven en_src 0 pwl(0 0 356n 0 357n {vdd})
+* en rises 2 ns after the first reference edge, the worst case for synchronisation
+ven en_src 0 pwl(0 0 22n 0 23n {vdd})
 ren en_src en_in 1k
 xen_buf en en_in vbench 0 sg13g2_buf_1
 xtie_rate1 rate1 vbench 0 sg13g2_tielo
 xtie_rate0 rate0 vbench 0 sg13g2_tielo
 
-* CALIBRATION LOGIC
-xcal ref_clk rst_n en comp_out 0 0 0 0 0 code3 code2 code1 code0 cal_on div_run comp_gate bias_on ready vbench 0
-+ harko_cal_cosim
+* CALIBRATION LOGIC AND DATA SOURCE
+xcal ref_clk rst_n en comp_out 0 0 0 0 0 bit_clk code3 code2 code1 code0 cal_on div_run comp_gate bias_on ready data
++ vbench 0 harko_cal_cosim
+.model cosim_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/vvp/cosim_1010.vvp"] delay=10p
 
-* DATA SOURCE
-abits_in [bit_clk rst_n] [d_bit_clk d_bits_rst] bits_in
-abits [d_bit_clk d_bits_rst] [d_data] bits_vvp
-.model bits_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/vvp/bits_1010.vvp"] delay=10p
-abits_out [d_data] [a_data] bits_out
-xdata_buf data a_data vbench 0 sg13g2_buf_1
-
-.tran 20p 3.4u 0 20p
+.tran 100p 3.1u 0 100p
 .save v(rf_out) v(en) v(ready) v(bit_clk) v(xcore.on) v(cal_on) v(comp_clk) v(comp_out)
 + v(code3) v(code2) v(code1) v(code0) v(xcore.sdet) v(xcore.srep) i(vdd) i(vpa)
 

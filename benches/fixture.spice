@@ -32,10 +32,6 @@ crefc vcal_ref 0 2p
 * the inverted reference gated by comp_gate, so the comparator evaluates while the reference is low
 xcomp_clk comp_clk ref_clk comp_gate vbench 0 sg13g2_nor2b_1
 
-* BRIDGES FOR THE DATA SOURCE
-.model bits_in adc_bridge in_low=0.5 in_high=0.6 rise_delay=10p fall_delay=10p
-.model bits_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
-
 * HARKO
 xcore vdd vdd_pa 0 rf_in rf_out ref_clk data rate1 rate0 div_run cal_on bias_on
 + code3 code2 code1 code0 comp_clk vcal_cm vcal_ref comp_out bit_clk harko_core

@@ -1,21 +1,21 @@
-.subckt harko_cal_cosim clk rst_n en comp bypass code_in3 code_in2 code_in1 code_in0
-+ code3 code2 code1 code0 cal_on div_run comp_gate bias_on ready vdd vss
+.subckt harko_cal_cosim clk rst_n en comp bypass code_in3 code_in2 code_in1 code_in0 bit_clk
++ code3 code2 code1 code0 cal_on div_run comp_gate bias_on ready data vdd vss
 
 * INPUT BRIDGES
-* thresholds at mid-supply of the 1.2 V corner; the bench inputs are CMOS levels from kit cells
-abridge_in [clk rst_n en comp bypass code_in3 code_in2 code_in1 code_in0]
-+ [d_clk d_rst_n d_en d_comp d_bypass d_ci3 d_ci2 d_ci1 d_ci0] bridge_in
-.model bridge_in adc_bridge in_low=0.55 in_high=0.65 rise_delay=10p fall_delay=10p
+abridge_in [clk rst_n en comp bypass code_in3 code_in2 code_in1 code_in0 bit_clk]
++ [d_clk d_rst_n d_en d_comp d_bypass d_ci3 d_ci2 d_ci1 d_ci0 d_bit_clk] bridge_in
+* one threshold and no unknown band, because Verilog takes 1 to x and x to 0 as two negedges
+.model bridge_in adc_bridge in_low=0.55 in_high=0.55 rise_delay=10p fall_delay=10p
 
-* LOGIC
-acal [d_clk d_rst_n d_en d_comp d_bypass d_ci3 d_ci2 d_ci1 d_ci0]
-+ [d_code3 d_code2 d_code1 d_code0 d_cal_on d_div_run d_comp_gate d_bias_on d_ready] harko_cal_vvp
-.model harko_cal_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/vvp/harko_cal.vvp"] delay=10p
+* LOGIC AND DATA SOURCE
+* the deck names the compiled top in its model cosim_vvp, one data pattern for each build
+acal [d_clk d_rst_n d_en d_comp d_bypass d_ci3 d_ci2 d_ci1 d_ci0 d_bit_clk]
++ [d_code3 d_code2 d_code1 d_code0 d_cal_on d_div_run d_comp_gate d_bias_on d_ready d_data] cosim_vvp
 
 * OUTPUT BRIDGES AND KIT BUFFERS
 * every output reaches a transistor through an sg13g2 buffer, so no ideal edge enters the core
-abridge_out [d_code3 d_code2 d_code1 d_code0 d_cal_on d_div_run d_comp_gate d_bias_on d_ready]
-+ [a_code3 a_code2 a_code1 a_code0 a_cal_on a_div_run a_comp_gate a_bias_on a_ready] bridge_out
+abridge_out [d_code3 d_code2 d_code1 d_code0 d_cal_on d_div_run d_comp_gate d_bias_on d_ready d_data]
++ [a_code3 a_code2 a_code1 a_code0 a_cal_on a_div_run a_comp_gate a_bias_on a_ready a_data] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 xbuf_code3 code3 a_code3 vdd vss sg13g2_buf_1
 xbuf_code2 code2 a_code2 vdd vss sg13g2_buf_1
@@ -26,4 +26,5 @@ xbuf_div_run div_run a_div_run vdd vss sg13g2_buf_1
 xbuf_comp_gate comp_gate a_comp_gate vdd vss sg13g2_buf_1
 xbuf_bias_on bias_on a_bias_on vdd vss sg13g2_buf_1
 xbuf_ready ready a_ready vdd vss sg13g2_buf_1
+xbuf_data data a_data vdd vss sg13g2_buf_1
 .ends

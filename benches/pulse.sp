@@ -2,9 +2,10 @@ HARKO single pulse at 0.3 Mb/s after a long gap, code 15
 .include $ROOT/cells/harko_core.spice
 .include $ROOT/cells/rz_divider.spice
 .include $ROOT/cells/pa_stage.spice
+.include $ROOT/benches/harko_cal_cosim.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param vcal_cm=0.8 vcal_ref=0.9
+.param vcal_cm=0.8 vcal_ref=0.93
 .include $ROOT/benches/fixture.spice
 
 * STATIC CONTROLS
@@ -28,14 +29,13 @@ rrun_src run_src run_in 1k
 xrun_buf div_run run_in vbench 0 sg13g2_buf_1
 
 * DATA SOURCE
-* a single '1', then zeros
-abits_in [bit_clk rst_n] [d_bit_clk d_bits_rst] bits_in
-abits [d_bit_clk d_bits_rst] [d_data] bits_vvp
-.model bits_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/vvp/bits_one.vvp"] delay=10p
-abits_out [d_data] [a_data] bits_out
-xdata_buf data a_data vbench 0 sg13g2_buf_1
+* a single '1', then zeros; the logic itself stays idle with en low
+xtie_en en vbench 0 sg13g2_tielo
+xcal ref_clk rst_n en comp_out 0 0 0 0 0 bit_clk idle_code3 idle_code2 idle_code1 idle_code0
++ idle_cal_on idle_div_run idle_comp_gate idle_bias_on idle_ready data vbench 0 harko_cal_cosim
+.model cosim_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/vvp/cosim_one.vvp"] delay=10p
 
-.tran 20p 1.75u 0 20p
+.tran 100p 1.75u 0 100p
 .save v(rf_out) v(xcore.on) v(bias_on) i(vdd) i(vpa)
 
 .control

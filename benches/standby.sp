@@ -5,18 +5,18 @@ HARKO standby current with enable low and the reference running
 .include $ROOT/benches/harko_cal_cosim.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param vcal_cm=0.8 vcal_ref=0.9
+.param vcal_cm=0.8 vcal_ref=0.93
 .include $ROOT/benches/fixture.spice
 
 * ENABLE LOW
 xtie_en en vbench 0 sg13g2_tielo
 xtie_rate1 rate1 vbench 0 sg13g2_tielo
 xtie_rate0 rate0 vbench 0 sg13g2_tielo
-xtie_data data vbench 0 sg13g2_tielo
 
-* CALIBRATION LOGIC
-xcal ref_clk rst_n en comp_out 0 0 0 0 0 code3 code2 code1 code0 cal_on div_run comp_gate bias_on ready vbench 0
-+ harko_cal_cosim
+* CALIBRATION LOGIC AND DATA SOURCE
+xcal ref_clk rst_n en comp_out 0 0 0 0 0 bit_clk code3 code2 code1 code0 cal_on div_run comp_gate bias_on ready data
++ vbench 0 harko_cal_cosim
+.model cosim_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/vvp/cosim_1010.vvp"] delay=10p
 
 * CLOCKED PART OF THE LOGIC WHILE IDLE
 * d_cosim draws no current, so the cells that the idle clock gate leaves running are simulated
@@ -28,7 +28,7 @@ xsync2 sync2 sync2_n ref_clk sync1 rst_n vlogic 0 sg13g2_dfrbp_1
 xgate gclk ref_clk sync2 vlogic 0 sg13g2_lgcp_1
 cgclk gclk 0 5f   $ estimated wire, gated clock tree stub
 
-.tran 50p 1.2u 0 50p
+.tran 100p 1.2u 0 100p
 .save v(ref_clk) i(vdd) i(vpa) i(vlogic)
 
 .control

@@ -17,11 +17,11 @@ def body():
     vdd = float(np.max(plot["v(en)"]))
     t_ready = crossing(t, plot["v(ready)"], vdd / 2, "rise")
     slots = bit_slots(t, plot["v(bit_clk)"], vdd / 2, after=t_ready)
-    if len(slots) < SLOTS + 1:
-        raise measure.MeasureError(f"{len(slots)} bit periods after ready, {SLOTS + 1} needed")
+    if len(slots) < 2:
+        raise measure.MeasureError(f"{len(slots)} bit periods after ready, at least 2 needed")
 
     start = slots[0][0]
-    stop = slots[SLOTS][0]
+    stop = start + SLOTS * (slots[1][0] - slots[0][0])
     supply = -(measure.mean_power(t, np.full_like(t, vdd), plot["i(vdd)"], start, stop)
                + measure.mean_power(t, np.full_like(t, vdd), plot["i(vpa)"], start, stop))
     measure.emit("psup_mw", supply * 1e3)

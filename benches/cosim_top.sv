@@ -1,0 +1,32 @@
+`timescale 1ns/1ps
+// Bench top for d_cosim: the calibration logic and the bench's data source in one Icarus run.
+
+// ngspice hosts a single Icarus simulation per run, so both share this top.
+module cosim_top #(
+    parameter int LENGTH = 4,
+    parameter logic [31:0] PATTERN = 32'b1010
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       en,
+    input  logic       comp,
+    input  logic       bypass,
+    input  logic [3:0] code_in,
+    input  logic       bit_clk,
+    output logic [3:0] code,
+    output logic       cal_on,
+    output logic       div_run,
+    output logic       comp_gate,
+    output logic       bias_on,
+    output logic       ready,
+    output logic       data
+);
+
+    harko_cal calibration (
+        .clk, .rst_n, .en, .comp, .bypass, .code_in,
+        .code, .cal_on, .div_run, .comp_gate, .bias_on, .ready
+    );
+
+    bit_source #(.LENGTH(LENGTH), .PATTERN(PATTERN)) source (.bit_clk, .rst_n, .data);
+
+endmodule

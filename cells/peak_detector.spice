@@ -1,0 +1,25 @@
+.subckt peak_detector rf_out vcal_cm ib sdet vdd vss
+
+* COUPLING AND GATE BIAS
+* The bottom plate of Cac faces rf_out, the low-impedance side. The bias path is split
+* around a small capacitor so that the carrier stays off the vcal_cm line.
+Xcac gate rf_out cap_cmim w=36u l=36u                  $ about 2 pF, over 20 times the gate load
+Xbias_in vcal_cm bias_mid vss rhigh w=0.5u l=17u       $ about 50 kohm
+Xbias_out bias_mid gate vss rhigh w=0.5u l=17u         $ about 50 kohm, 0.2 us with Cac
+Xbias_cap bias_mid vss cap_cmim w=18u l=18u            $ about 0.5 pF, under 1 % of the carrier reaches vcal_cm
+
+* FOLLOWER AND HOLD
+Xfollow vdd gate ib vss sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ 20 um2 for matching, weak inversion at the peaks
+Xhold ib vss cap_cmim w=23u l=23u                      $ 0.8 pF
+
+* RIPPLE FILTER
+* On the hold node alone, ripple ties the slew rate down, and the up-settling time constant
+* is nVt (Chold + Csmooth) / I. A 3 ns RC after it takes the 922 MHz ripple down about 17
+* times, so the total capacitance can be small enough to settle within 80 ns.
+Xfilter ib sdet vss rppd w=0.5u l=11.5u                $ about 6 kohm
+Xsmooth sdet vss cap_cmim w=18u l=18u                  $ 0.5 pF
+
+Cwire_gate gate vss 5f
+Cwire_hold ib vss 10f
+Cwire_sdet sdet vss 10f
+.ends peak_detector

@@ -1,0 +1,70 @@
+Design failures
+===============
+
+Each failure met while building the first cut, with its cause and the fix now in the design. The runs
+named are ``signoff sim signoff/harko.toml BENCH --corner CORNER``.
+
+Logic ran two states on each clock edge
+---------------------------------------
+
+- Seen in the channel bench at tt: the search took three reference periods instead of seven, with
+  one-step glitches on the code, and the data source stopped after its first bits.
+- Cause: the input bridges of d_cosim had an unknown band between 0.5 and 0.6 V. A real edge passes
+  through it, and Verilog takes both 1 to x and x to 0 as a negedge (and 0 to x, x to 1 as a posedge),
+  so every flip-flop behind the bridge saw two edges.
+- Fix: one threshold (0.55 V) and no unknown band in ``benches/harko_cal_cosim.spice``.
+
+Two co-simulations in one run
+-----------------------------
+
+- Seen in the first channel run: the data source's d_cosim instance reported 0 inputs and 0 outputs,
+  and ngspice warned of a duplicate value in ``cm_irreversible``.
+- Cause: ngspice hosts a single Icarus simulation in one run.
+- Fix: the calibration logic and the bench's data source share one top, ``benches/cosim_top.sv``,
+  built once for each data pattern.
+
+A source resistor widened the corner spread
+-------------------------------------------
+
+- Seen in a sweep of the carrier chain: a 200 ohm rppd in each unit's source cut code-15 power by 3.5 dB
+  at slow but only 1.5 dB at fast, so the spread over corners grew from 4.4 to 6.4 dB.
+- Cause: the cascode has only about 0.2 V of overdrive at slow, so the drop across the resistor costs
+  slow about twice what it costs fast.
+- Fix: no source resistor. The cascode is sized at slow instead. The fast-corner step size that the
+  resistor was meant to cut is still open (see ``calibration.rst``).
+
+Cascode-gate ripple near the LV rating
+--------------------------------------
+
+- Seen in the carrier bench at fast: with 1.2 pF on casc3 the ripple was 130 mV and the gate driver's
+  NMOS saw 1.453 V, 47 mV under the 1.5 V rating.
+- Cause: five times the group's Cgd is not enough for a 1.3 V drain swing.
+- Fix: 2.0 pF on casc3 and scaled caps on the smaller groups, for 70 mV of ripple and 1.39 V at worst.
+
+Bias hold off its trip point and slow
+-------------------------------------
+
+- Seen in a scratch run of the driver alone: the replica's trip point was 150 mV low and the hold's time
+  constant was 110 to 150 ns.
+- Cause: the long-channel replica devices have another threshold than the signal inverter, and the hold
+  resistor was 100 kohm.
+- Fix: the replica is re-ratioed and the hold resistor is 24 kohm, for 1 to 52 mV of offset and a 49 to
+  84 ns time constant over corners.
+
+Divider bench: long runs and a stalled step
+-------------------------------------------
+
+- Seen in the divider bench: ``tran 0.1n`` limits the step to 0.1 ns, so the run took 180 s at tt and
+  577 s at slow. A larger step then stopped with 'timestep too small' where a 100 ohm resistor fed the
+  buffer inputs.
+- Fix: ``tran 1n 3.9u 0 5n`` (the same results within 5 ps in under a minute), and the sources drive the
+  kit buffers directly.
+
+Divider: early clocking after div_run
+-------------------------------------
+
+- Found by reading the circuit, never seen in a run: div_run from the logic, launched on a reference edge,
+  could pass the clock-gate latch before a slow reference edge closes it and clock the ring one period
+  early.
+- Fix: div_run passes a long-channel delay of 1.6 to 1.7 ns inside ``rz_divider``, and the divider bench
+  raises div_run 0.3 ns after a reference edge to show it.

@@ -1,0 +1,184 @@
+`timescale 1ns/1ps
+// Wake-up sequencer and 4-bit successive-approximation search of the HARKO power code.
+
+module harko_cal (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       en,
+    input  logic       comp,       // 1 when the detector is above the replica
+    input  logic       bypass,
+    input  logic [3:0] code_in,
+    output logic [3:0] code,
+    output logic       cal_on,
+    output logic       div_run,
+    output logic       comp_gate,  // enables comp_clk for the next falling edge
+    output logic       bias_on,
+    output logic       ready
+);
+
+    // STATES
+    // The trials of bits 2 and 1 get an extra settle cycle because the detector's hold
+    // capacitor discharges slowly after a downward step of the code.
+    typedef enum logic [3:0] {
+        IDLE,
+        SETTLE3,
+        COMPARE3,
+        SETTLE2,
+        COMPARE2,
+        SETTLE1,
+        COMPARE1,
+        COMPARE0,
+        HOLD1,
+        HOLD2,
+        RUN
+    } phase_t;
+
+    phase_t phase;
+
+    // ENABLE SYNCHRONISER, ON THE FREE-RUNNING CLOCK
+    logic en_meta, en_sync;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            en_meta <= 1'b0;
+            en_sync <= 1'b0;
+        end else begin
+            en_meta <= en;
+            en_sync <= en_meta;
+        end
+    end
+
+    // CLOCK GATE
+    // The clock keeps running for one edge after en_sync falls so that the state
+    // machine can return to idle.
+    logic gclk;
+
+    harko_cal_clock_gate clock_gate (
+        .clk   (clk),
+        .enable(en_sync | (phase != IDLE)),
+        .gclk  (gclk)
+    );
+
+    // SEQUENCE AND SEARCH
+    // Every output comes straight from a flip-flop, because comp_gate gates a clock and
+    // the others switch the analog blocks.
+    always_ff @(posedge gclk or negedge rst_n) begin
+        if (!rst_n) begin
+            phase     <= IDLE;
+            code      <= 4'b0000;
+            cal_on    <= 1'b0;
+            div_run   <= 1'b0;
+            comp_gate <= 1'b0;
+            bias_on   <= 1'b0;
+            ready     <= 1'b0;
+        end else if (!en_sync) begin
+            phase     <= IDLE;
+            code      <= 4'b0000;
+            cal_on    <= 1'b0;
+            div_run   <= 1'b0;
+            comp_gate <= 1'b0;
+            bias_on   <= 1'b0;
+            ready     <= 1'b0;
+        end else begin
+            case (phase)
+                IDLE: begin
+                    bias_on <= 1'b1;
+                    if (bypass) begin
+                        code  <= code_in;
+                        phase <= HOLD1;
+                    end else begin
+                        code   <= 4'b1000;
+                        cal_on <= 1'b1;
+                        phase  <= SETTLE3;
+                    end
+                end
+
+                SETTLE3: begin
+                    comp_gate <= 1'b1;
+                    phase     <= COMPARE3;
+                end
+
+                COMPARE3: begin
+                    code[3]   <= ~comp;
+                    code[2]   <= 1'b1;
+                    comp_gate <= 1'b0;
+                    phase     <= SETTLE2;
+                end
+
+                SETTLE2: begin
+                    comp_gate <= 1'b1;
+                    phase     <= COMPARE2;
+                end
+
+                COMPARE2: begin
+                    code[2]   <= ~comp;
+                    code[1]   <= 1'b1;
+                    comp_gate <= 1'b0;
+                    phase     <= SETTLE1;
+                end
+
+                SETTLE1: begin
+                    comp_gate <= 1'b1;
+                    phase     <= COMPARE1;
+                end
+
+                // bit 0 follows without a settle cycle, comp_gate stays high
+                COMPARE1: begin
+                    code[1] <= ~comp;
+                    code[0] <= 1'b1;
+                    phase   <= COMPARE0;
+                end
+
+                COMPARE0: begin
+                    code[0]   <= ~comp;
+                    comp_gate <= 1'b0;
+                    cal_on    <= 1'b0;
+                    div_run   <= 1'b1;
+                    ready     <= 1'b1;
+                    phase     <= RUN;
+                end
+
+                // bypass gives the driver's bias hold two cycles to settle
+                HOLD1: phase <= HOLD2;
+
+                HOLD2: begin
+                    div_run <= 1'b1;
+                    ready   <= 1'b1;
+                    phase   <= RUN;
+                end
+
+                RUN: ;
+
+                default: phase <= IDLE;
+            endcase
+        end
+    end
+
+endmodule
+
+// Synthesis takes the kit's latch-based gate (sg13g2_lgcp_1) and simulation an equivalent
+// latch and AND. An instance rather than inferred logic keeps the latch and the AND in one
+// cell, where the flow cannot split them and time the gate as ordinary logic.
+module harko_cal_clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gclk
+);
+
+`ifdef SYNTHESIS
+    sg13g2_lgcp_1 gate (
+        .GCLK(gclk),
+        .CLK (clk),
+        .GATE(enable)
+    );
+`else
+    logic enable_latched;
+
+    always_latch begin
+        if (!clk) enable_latched = enable;
+    end
+
+    assign gclk = clk & enable_latched;
+`endif
+
+endmodule
