@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
 
-.PHONY: all setup vvp test channel signoff clean
+.PHONY: all setup vvp test channel code-sweep signoff clean
 
 all: vvp
 
@@ -47,6 +47,12 @@ test: setup all
 channel: setup all
 	signoff sim signoff/harko.toml channel --corner tt
 	$(PYTHON) -m harko.plot_channel build/signoff/harko.sim.channel/spec/channel/tt doc/channel_tt.png
+
+# POWER AGAINST CODE, OUTSIDE CI
+code-sweep: setup all
+	signoff sim signoff/harko.toml code_sweep --corner tt,slow,fast -j 4 --out build/signoff/code_sweep \
+	  --at code=1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
+	$(PYTHON) -m harko.plot_sweep build/signoff/code_sweep/spec/code_sweep doc/power_vs_code.png
 
 # SIGN-OFF
 signoff: setup all

@@ -5,7 +5,7 @@ HARKO average supply power: bypass, code 15, 1010 at 3 Mb/s
 .include $ROOT/benches/harko_cal_cosim.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param vcal_cm=0.8 vcal_ref=0.93
+.param vcal_cm=0.5 vcal_ref=0.625
 .include $ROOT/benches/fixture.spice
 
 * ENABLE, BYPASS AND CODE 15

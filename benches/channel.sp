@@ -7,7 +7,7 @@ HARKO channel: wake-up, calibration to -4 dBm, then 1010 at 3 Mb/s
 
 * REFERENCES FOR A -4 DBM TARGET
 * the target amplitude is vcal_ref - vcal_cm plus the detector's own offset, set half a step high
-.param vcal_cm=0.8 vcal_ref=0.93
+.param vcal_cm=0.5 vcal_ref=0.625
 
 .include $ROOT/benches/fixture.spice
 

@@ -35,3 +35,8 @@ xcomp_clk comp_clk ref_clk comp_gate vbench 0 sg13g2_nor2b_1
 * HARKO
 xcore vdd vdd_pa 0 rf_in rf_out ref_clk data rate1 rate0 div_run cal_on bias_on
 + code3 code2 code1 code0 comp_clk vcal_cm vcal_ref comp_out bit_clk harko_core
+
+* POWER-UP STATE
+* The comparator's NOR latch holds through reset, so with comp_clk low from the start the operating
+* point lands on its metastable solution, which no real latch keeps. It starts in the 0 state instead.
+.ic v(xcore.xcomparator.q)=0

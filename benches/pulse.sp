@@ -5,7 +5,7 @@ HARKO single pulse at 0.3 Mb/s after a long gap, code 15
 .include $ROOT/benches/harko_cal_cosim.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param vcal_cm=0.8 vcal_ref=0.93
+.param vcal_cm=0.5 vcal_ref=0.625
 .include $ROOT/benches/fixture.spice
 
 * STATIC CONTROLS
@@ -36,7 +36,7 @@ xcal ref_clk rst_n en comp_out 0 0 0 0 0 bit_clk idle_code3 idle_code2 idle_code
 .model cosim_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/vvp/cosim_one.vvp"] delay=10p
 
 .tran 100p 1.75u 0 100p
-.save v(rf_out) v(xcore.on) v(bias_on) i(vdd) i(vpa)
+.save v(rf_out) v(xcore.on) v(bias_on) v(xcore.xdriver.in) v(xcore.xdriver.rep) i(vdd) i(vpa)
 
 .control
 run

@@ -36,7 +36,8 @@ here are in ``signoff/harko.limits.toml`` or in the project's own part of ``sign
        mismatch, ripple).
      - high
      - Ripple at most 2 mV, comparator sigma at most 2 mV, followers of at least 20 um2, budget made at
-       the fast corner.
+       the fast corner. The first cut meets the ripple and the follower area, but its comparator sigma
+       is 3.3 to 3.5 mV (open item ``comparator_offset``).
      - ``calibrated_power`` at every corner, ``calibrated_power_mismatch`` (20 samples)
    * - 4
      - At ff and 85 C leakage walks the floating driver input by about 20 mV/us, so a '1' after a long
@@ -97,9 +98,12 @@ here are in ``signoff/harko.limits.toml`` or in the project's own part of ``sign
      - At the fast corner -4 dBm falls near code 5, where a step is about 1.6 dB, so quantisation alone is
        about 0.8 dB and the nominal run can pass by luck.
      - high
-     - The unit current is limited so that -4 dBm needs a higher code at the fast corner, and the mismatch
-       samples run at the fast corner too.
-     - project row ``calibrated_power_mismatch_fast`` (20 samples)
+     - Not fixed yet. A source resistor in each unit, a narrower switch and a tank tuned toward the slow
+       corner were tried and none narrowed the spread (``calibration.rst``). A corner-tracking level for
+       casc[k] is an architecture change and gets its own review first. Mismatch samples at the fast
+       corner wait for that fix, because 20 more runs of the calibration would double CI's time.
+     - row ``calibrated_power`` at the fast corner (channel bench); open item ``calibration_fast_step``
+       in ``signoff/pending``
    * - R3
      - In bypass nothing started the driver's bias hold before div_run, so the first '1' could start from a
        dead input node.

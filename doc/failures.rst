@@ -68,3 +68,40 @@ Divider: early clocking after div_run
   early.
 - Fix: div_run passes a long-channel delay of 1.6 to 1.7 ns inside ``rz_divider``, and the divider bench
   raises div_run 0.3 ns after a reference edge to show it.
+
+Detector too slow upward
+------------------------
+
+- Seen in the detector bench: a 2.65 pF hold capacitor at 3 uA settled upward with a time constant of
+  about 35 ns (95 ns to 3 mV), and coupling through the follower's gate-source capacitance added 0.8 to
+  2 mV of ripple.
+- Cause: upward the follower settles with nVt C / I, and no pair of I and C met both 2 mV of ripple and
+  80 ns over the corners.
+- Fix: a 0.8 pF hold capacitor at 4 uA and a 3 ns RC filter (6 kohm, 0.5 pF) between the follower and
+  the comparator, in the detector and the replica alike.
+
+Comparator decisions followed the previous one
+----------------------------------------------
+
+- Seen in the comparator bench at slow with 0.25 V common mode: every 0.5 mV decision came out opposite
+  to the one before.
+- Cause: the NOR gates loaded the StrongARM outputs according to the latch state.
+- Fix: two inverters on each side between the StrongARM and the NOR latch.
+
+Comparator offset
+-----------------
+
+- Seen in 20 fixed-seed samples of the comparator alone at tt: the first cut had about 4.6 mV of offset
+  sigma, because a strong tail ran the input pair at about 0.45 V of overdrive, so the latch's mismatch
+  reached the input almost undivided.
+- Fix: a weak tail. The offset sigma is now 3.3 to 3.5 mV, still above the plan's 2 mV (see
+  ``calibration.rst``).
+
+Latch metastable at the operating point
+---------------------------------------
+
+- Seen in a private standby deck at fast: with comp_clk low from the start the operating point put the
+  NOR latch on its metastable solution, drawing 128 uA.
+- Cause: the latch holds through reset, and a symmetric latch has that solution at DC. No real latch
+  stays there.
+- Fix: every bench of the core starts the latch in its 0 state (``.ic`` in ``benches/fixture.spice``).

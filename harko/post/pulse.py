@@ -10,6 +10,7 @@ SETTLED_FROM = 40e-9   # settled part of the pulse, from its rising edge
 SETTLED_TO = 10e-9
 IDLE_AFTER = 100e-9    # idle power is taken from this long after the pulse to the end of the run
 TAIL = 20e-9           # ring-down of the tank counted into the pulse
+HELD_PERIODS = 20      # carrier periods averaged on the driver input before the pulse
 
 
 def supply_power(plot, vdd):
@@ -31,6 +32,12 @@ def body():
     measure.emit("t_settle_ns", measure.settle_time(centres, amplitudes, rise, final, 1.0, until=fall - SETTLED_TO) * 1e9)
     measure.emit("rise_ns", measure.rise_time(centres, amplitudes, rise - 5e-9, fall - SETTLED_TO) * 1e9)
     measure.emit("pulse_dbm", measure.dbm(final))
+
+    # the input carries the coupled carrier, so its level is a mean over whole periods
+    held_from = rise - HELD_PERIODS / measure.CARRIER_HZ
+    input_level = measure.integrate(t, plot["v(xcore.xdriver.in)"], held_from, rise) / (rise - held_from)
+    held_level = measure.integrate(t, plot["v(xcore.xdriver.rep)"], held_from, rise) / (rise - held_from)
+    measure.emit("hold_error_mv", abs(input_level - held_level) * 1e3)
 
     power = supply_power(plot, vdd)
     idle_from = fall + IDLE_AFTER
