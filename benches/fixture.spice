@@ -16,7 +16,9 @@ rrf rf_src rf_in 50
 rant rf_out 0 50
 
 * RESET
-vrst rst_src 0 pwl(0 0 10n 0 11n {vdd})
+* Released after the first reference edge. A reset that is low from time zero and ends before any
+* clock edge gives the logic's flip-flops no edge to reset on in simulation, so they start unknown.
+vrst rst_src 0 pwl(0 0 30n 0 31n {vdd})
 rrst rst_src rst_in 1k
 xrst_buf rst_n rst_in vbench 0 sg13g2_buf_1
 

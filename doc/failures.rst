@@ -105,3 +105,14 @@ Latch metastable at the operating point
 - Cause: the latch holds through reset, and a symmetric latch has that solution at DC. No real latch
   stays there.
 - Fix: every bench of the core starts the latch in its 0 state (``.ic`` in ``benches/fixture.spice``).
+
+Logic unknown after a reset that ended before the first clock edge
+--------------------------------------------------------------------
+
+- Seen in the channel plot of the first full sign-off run at tt: cal_on and code 1000 came on for one
+  reference period at 187 ns, went off at 354 ns, and the search then started again at 520 ns.
+- Cause: the bench released rst_n at 11 ns, before the first reference edge at 20.5 ns. In the
+  co-simulation rst_n starts at 0 with no falling edge, so the asynchronous resets never fired, and the
+  flip-flops and the idle clock gate started unknown until en had passed the synchroniser.
+- Fix: the benches hold rst_n low across the first reference edge (released at 30 ns), as a power-on
+  reset does. The logic's own Icarus bench already drives rst_n from unknown to 0.

@@ -9,7 +9,7 @@ import re
 import sys
 from collections import defaultdict
 
-TRAN = re.compile(r"^\s*\.tran\s+\S+\s+(?P<stop>\S+)", re.IGNORECASE | re.MULTILINE)
+TRAN = re.compile(r"^\s*\.?tran\s+\S+\s+(?P<stop>\S+)", re.IGNORECASE | re.MULTILINE)
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
