@@ -9,7 +9,7 @@ HARKO calibration to -4 dBm and the first pulse at the chosen code
 .include $ROOT/benches/fixture.spice
 
 * ENABLE AND DATA
-* en rises before the first reference edge, and every bit is a '1'
+* en rises before the first reference edge and the reset ends after it, and every bit is a '1'
 ven en_src 0 pwl(0 0 5n 0 6n {vdd})
 ren en_src en_in 1k
 xen_buf en en_in vbench 0 sg13g2_buf_1
@@ -21,7 +21,7 @@ xcal ref_clk rst_n en comp_out 0 0 0 0 0 bit_clk code3 code2 code1 code0 cal_on 
 + vbench 0 harko_cal_cosim
 .model cosim_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/vvp/cosim_ones.vvp"] delay=10p
 
-.tran 100p 1.9u 0 100p
+.tran 100p 2.05u 0 100p
 .save v(rf_out) v(en) v(ready) v(xcore.on) v(code3) v(code2) v(code1) v(code0)
 
 .control

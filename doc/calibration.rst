@@ -90,7 +90,7 @@ tt and between codes 3 and 4 at fast, where a step is about 2.3 dB. Quantisation
 
 Attempts on the fast-corner step:
 
-1. A source resistor in each unit (200 ohm rppd), as the second reading of the plan suggested. It cut
+1. A source resistor in each unit (200 ohm rppd), as the second design review suggested. It cut
    code-15 power by 3.5 dB at slow and 1.5 dB at fast, so the spread grew from 4.4 to 6.4 dB, because
    the resistor takes a larger share of the small overdrive at slow. Dropped.
 2. A narrower LV switch. The spread grew too. Dropped.
@@ -108,13 +108,13 @@ Detector offset
 
 The detector's output rises 116, 103 and 92 mV above its idle level at a 0.20 V amplitude at slow, tt
 and fast (detector bench), so its offset from the amplitude is 84 to 108 mV, more than the 55 to 75 mV
-in the plan. Uncompensated this is about 0.5 dB over the corners. The benches set vcal_cm to 0.5 V and
+in the architecture. Uncompensated this is about 0.5 dB over the corners. The benches set vcal_cm to 0.5 V and
 vcal_ref to 0.625 V, which puts the threshold half a step above -4 dBm at tt.
 
 Comparator offset
 -----------------
 
-The plan budgets 2 mV of offset sigma. The first cut has 3.5 mV at 0.25 V and 3.3 mV at 0.5 V of
+The architecture budgets 2 mV of offset sigma. The first cut has 3.5 mV at 0.25 V and 3.3 mV at 0.5 V of
 common mode (20 fixed-seed samples of the comparator alone at tt). A regression over the samples shows
 that the comparator moves about 2.1 mV for each mV of threshold shift on the input pair, and the latch
 and first buffers add about 1.8 mV of their own. A 16u/1u input pair gives 2.8 and 2.5 mV but doubles

@@ -83,8 +83,9 @@ here are in ``signoff/harko.limits.toml`` or in the project's own part of ``sign
    * - 10
      - CI would take about 45 minutes, and near its limit if simulation is slower than planned.
      - high
-     - The pulse gap is cut to about 1.1 us by the bias hold, the benches are short, and CPU time is
-       measured for every bench.
+     - The pulse gap is cut to about 1.1 us by the bias hold, and CPU time is measured for every bench.
+       CI still takes about 50 minutes on 8 cores, because each of the 20 mismatch samples of the
+       calibration takes about 15 CPU-minutes (open item ``ci_time``).
      - CI's own time, with each bench's time in the README
    * - R1
      - The rows that the specification sets on the extracted layout (code-15 power, efficiency, span) are

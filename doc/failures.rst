@@ -94,7 +94,7 @@ Comparator offset
 - Seen in 20 fixed-seed samples of the comparator alone at tt: the first cut had about 4.6 mV of offset
   sigma, because a strong tail ran the input pair at about 0.45 V of overdrive, so the latch's mismatch
   reached the input almost undivided.
-- Fix: a weak tail. The offset sigma is now 3.3 to 3.5 mV, still above the plan's 2 mV (see
+- Fix: a weak tail. The offset sigma is now 3.3 to 3.5 mV, still above the 2 mV budget of the architecture (see
   ``calibration.rst``).
 
 Latch metastable at the operating point
@@ -116,3 +116,12 @@ Logic unknown after a reset that ended before the first clock edge
   flip-flops and the idle clock gate started unknown until en had passed the synchroniser.
 - Fix: the benches hold rst_n low across the first reference edge (released at 30 ns), as a power-on
   reset does. The logic's own Icarus bench already drives rst_n from unknown to 0.
+
+Bench and test traps
+--------------------
+
+- The detector bench's carrier amplitude ran away after its last step, because ngspice's B-source
+  ``pwl()`` extends its last segment past the final point. The bench gives a far end point.
+- In the logic's Icarus bench, Icarus 13's ``$isunknown`` reported 1 on a fully known concatenation, so
+  the bench checks ``^{...} !== 1'bx`` instead. With rst_n declared as 0 the flip-flops saw no falling
+  edge and never reset, so the bench drives rst_n from unknown to 0 at 1 ns.

@@ -24,7 +24,52 @@ ngspice through d_cosim.
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/harko.toml` on a clean clone (RUN_NAME), all on the schematic. The
+typical value is at tt, the worst is over the corners that the row names (tt, slow and fast unless said).
+
+| Row | Figure | Limit | Typical | Worst (corner) | Status |
+|---|---|---|---|---|---|
+| pout_code15 | output power at code 15, always on | at least -1 dBm | 3.47 dBm | -0.31 dBm (slow) | met, schematic |
+| drain_efficiency | output power over the stage's supply power, code 15 | at least 20 % | 40.9 % | 30.4 % (slow) | met, schematic |
+| rating_lv | largest voltage across any LV device, codes 15 and 1, turn-off included | at most 1.5 V | 1.26 V | 1.39 V (fast) | met |
+| rating_hv | largest voltage across any HV cascode | at most 3.3 V | 2.37 V | 2.78 V (fast) | met |
+| power_span | code 15 over code 1, tt | at least 18 dB | 21.0 dB | | met, schematic |
+| channel_typical | bits of 1010 at 3 Mb/s sent wrongly after calibration, tt | 0 | 0 | | met |
+| channel | the same at every corner | 0 | 0 | 0 | met |
+| enable_to_pulse | enable to the first pulse within 1 dB of its power | at most 2000 ns | 1840 ns | 1843 ns (slow) | met |
+| calibrated_power | power after calibration to -4 dBm | -5.5 to -2.5 dBm | -3.94 dBm | -5.23 dBm (slow) | met |
+| calibrated_power_mismatch | the same, 20 mismatch samples at tt | -5.5 to -2.5 dBm | | -4.02 to -3.85 dBm | met |
+| average_power_3m | supply power at 3 Mb/s, 1010, code 15, tt | at most 2 mW | 1.46 mW | | met |
+| divider_ratios | wrong ratios of 2, 4, 8, 20 | 0 | 0 | 0 | met |
+| driver_stability | output power on, kicked, no carrier | at most -40 dBm | -278 dBm | -242 dBm (slow) | met |
+| driver_startup | dead bias node to 1 dB of settled power | at most 150 ns | 8.0 ns | 16.6 ns (slow) | met |
+| pulse_startup | pulse edge to 1 dB of settled power after a long gap | at most 30 ns | 6.2 ns | 11.0 ns (slow) | met |
+| rate_scaling | power at 0.3 Mb/s over that at 3 Mb/s, from the model | at most 13 % | | | pending: no model |
+| model_agreement | model's code-15 power less the transistors' | within 0.5 dB | | | pending: no model |
+| logic_bench, logic_unknowns | the logic's bench around the model, reset test | 0 | | | pending: not built |
+| flow_violations, flow_slack | harko_cal through the OpenROAD flow | 0, at least 0 ns | | | pending: not built |
+| envelope_rise (stretch) | envelope 10-90 % rise | at most 10 ns | 3.2 ns | 5.1 ns (slow) | met |
+| standby_current (stretch) | supply current with enable low, fast, 85 C | at most 2 uA | | 0.71 uA (fast) | met |
+
+The project's own rows hold the review's cases:
+
+| Row | Figure | Limit | Worst (corner) | Status |
+|---|---|---|---|---|
+| comparator_hold | decisions at 0.5 mV that are wrong or lost in reset | 0 | 0 | met |
+| detector_ripple | ripple on the detector's hold node | at most 2 mV | 1.12 mV (fast) | met |
+| detector_settle_down | settling after the amplitude falls from 0.37 to 0.20 V | at most 250 ns | 206 ns (tt) | met |
+| detector_settle_up | settling after the amplitude rises from 0.20 to 0.37 V | at most 80 ns | 61 ns (slow) | met |
+| bypass_first_pulse | first pulse after a wake-up in bypass, to 1 dB of its power | at most 30 ns | 7.0 ns (tt) | met |
+
+Other figures of the same run: 972 pJ a pulse and 1.46 uW idle at tt (pulse bench), 0.46 mW of driver
+power while on at tt (carrier bench). Output power against code at the three corners is in
+`doc/power_vs_code.png` (`make code-sweep`, outside CI).
+
+![Channel at tt](doc/channel_tt.png)
+
+The channel at tt (`doc/channel_tt.png`, from the channel run at tt of RUN_NAME): en rises 2 ns after a
+reference edge, the search settles for one period, tries 1000, 0100, 0110 and 0101, and keeps code 5.
+The first pulse then follows one period after ready, and the pattern 1010 is sent at 3 Mb/s.
 
 Every figure above is from the schematic with junction areas and estimated wire loads. No block is drawn
 yet, so nothing is extracted. The rows that the specification sets on the extracted layout (code-15
