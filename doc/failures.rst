@@ -125,3 +125,12 @@ Bench and test traps
 - In the logic's Icarus bench, Icarus 13's ``$isunknown`` reported 1 on a fully known concatenation, so
   the bench checks ``^{...} !== 1'bx`` instead. With rst_n declared as 0 the flip-flops saw no falling
   edge and never reset, so the bench drives rst_n from unknown to 0 at 1 ns.
+
+Calibration bench cut short by the reset fix
+--------------------------------------------
+
+- Seen in the full sign-off run of commit f3fbe38: every calib sample failed with 'no pulse after
+  calibration'.
+- Cause: with the reset now held across the first reference edge, the search starts one period later
+  than it did while the logic started unknown, and the bench stopped at 1.9 us, inside the first pulse.
+- Fix: the bench runs to 2.05 us.

@@ -24,8 +24,13 @@ ngspice through d_cosim.
 
 ## Results
 
-Figures from `signoff run signoff/harko.toml` on a clean clone (RUN_NAME), all on the schematic. The
+Figures from `signoff run signoff/harko.toml` in `.ci/run` on a clean clone of commit f3fbe38, all on the
+schematic, except the mismatch row, which is from the same run of commit abe835b (see below). The
 typical value is at tt, the worst is over the corners that the row names (tt, slow and fast unless said).
+In the run of commit f3fbe38 the calibration bench stopped before its first pulse, after the reset of
+the benches had moved past the first reference edge, so its 20 samples gave no value. The bench now runs
+to 2.05 us. Its figures here are from commit abe835b, whose logic started unknown for one period
+(doc/failures.rst).
 
 | Row | Figure | Limit | Typical | Worst (corner) | Status |
 |---|---|---|---|---|---|
@@ -49,7 +54,7 @@ typical value is at tt, the worst is over the corners that the row names (tt, sl
 | logic_bench, logic_unknowns | the logic's bench around the model, reset test | 0 | | | pending: not built |
 | flow_violations, flow_slack | harko_cal through the OpenROAD flow | 0, at least 0 ns | | | pending: not built |
 | envelope_rise (stretch) | envelope 10-90 % rise | at most 10 ns | 3.2 ns | 5.1 ns (slow) | met |
-| standby_current (stretch) | supply current with enable low, fast, 85 C | at most 2 uA | | 0.71 uA (fast) | met |
+| standby_current (stretch) | supply current with enable low, fast, 85 C | at most 2 uA | | 0.65 uA (fast) | met |
 
 The project's own rows hold the review's cases:
 
@@ -67,7 +72,7 @@ power while on at tt (carrier bench). Output power against code at the three cor
 
 ![Channel at tt](doc/channel_tt.png)
 
-The channel at tt (`doc/channel_tt.png`, from the channel run at tt of RUN_NAME): en rises 2 ns after a
+The channel at tt (`doc/channel_tt.png`, from the channel run at tt of commit f3fbe38): en rises 2 ns after a
 reference edge, the search settles for one period, tries 1000, 0100, 0110 and 0101, and keeps code 5.
 The first pulse then follows one period after ready, and the pattern 1010 is sent at 3 Mb/s.
 
@@ -111,7 +116,26 @@ environment in `build/venv` with the packages of `requirements.txt`):
 
 ## Bench times
 
-BENCH_TIMES
+From `.ci/run` on a clean clone of commit f3fbe38, on 8 cores with every run on one thread (printed by
+`python3 -m harko.bench_times`). The whole sign-off took 2911 s, over the 30-minute aim, and the 20
+calibration samples take three quarters of it.
+
+| Bench | Runs | Simulated time | Wall time a run (s) | All runs (CPU-min) |
+|---|---|---|---|---|
+| average | 1 | 2400 ns | 364 | 6.1 |
+| calib | 20 | 1900 ns | 814 to 937 | 291.4 |
+| carrier | 3 | 70 ns | 14 to 22 | 0.9 |
+| channel | 3 | 3100 ns | 1104 to 1189 | 57.5 |
+| comparator | 3 | 1423 ns | 14 to 50 | 1.3 |
+| detector | 3 | 1081 ns | 19 to 20 | 1.0 |
+| divider | 3 | 3900 ns | 41 to 58 | 2.5 |
+| pulse | 3 | 1750 ns | 223 to 238 | 11.6 |
+| quiet | 3 | 200 ns | 11 to 13 | 0.6 |
+| standby | 1 | 1200 ns | 94 | 1.6 |
+| wakeup | 3 | 300 ns | 58 to 71 | 3.2 |
+| all | 46 | | | 377.7 |
+
+The calibration bench now simulates 2050 ns, about 8 % more than in this run.
 
 ## Packages
 
