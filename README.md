@@ -1,7 +1,7 @@
 # HARKO
 
 HARKO is a 922 MHz return-to-zero on-off-keying power amplifier macro for a sub-GHz ISM radio SoC, on
-IHP SG13G2. It gives up to 0 dBm and more into a 50 ohm antenna port, its supply power follows the data
+IHP SG13G2. It gives -1 dBm or more at full code into a 50 ohm antenna port, its supply power follows the data
 rate because every '1' is one fixed-energy pulse of one reference period, and it sets its own output
 power by a successive-approximation search at each wake-up. Every analog block is a hand-written SPICE
 subcircuit of kit devices, and the calibration logic is synthesisable SystemVerilog that runs inside
