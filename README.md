@@ -30,7 +30,8 @@ typical value is at tt, the worst is over the corners that the row names (tt, sl
 In the run of commit f3fbe38 the calibration bench stopped before its first pulse, after the reset of
 the benches had moved past the first reference edge, so its 20 samples gave no value. The bench now runs
 to 2.05 us. Its figures here are from commit abe835b, whose logic started unknown for one period
-(doc/failures.rst).
+(doc/failures.rst). In the run of commit 13b7355, with the bench fixed, the 13 samples that had finished
+when this was written gave -4.02 to -3.88 dBm, all at code 5. The rest of that run had not finished.
 
 | Row | Figure | Limit | Typical | Worst (corner) | Status |
 |---|---|---|---|---|---|
