@@ -11,7 +11,8 @@ Step size over corners
 ----------------------
 
 Output power against code, from ``make code-sweep`` (the ``code_sweep`` bench at every code and at the
-three corners of ``signoff/harko.toml``, schematic):
+three corners of ``signoff/harko.toml``, schematic, run on commit abe835b; the RF cells have not
+changed since):
 
 .. list-table:: Output power (dBm) at codes 1 to 15
    :header-rows: 1
@@ -107,7 +108,8 @@ Detector offset
 ---------------
 
 The detector's output rises 116, 103 and 92 mV above its idle level at a 0.20 V amplitude at slow, tt
-and fast (detector bench), so its offset from the amplitude is 84 to 108 mV, more than the 55 to 75 mV
+and fast (detector bench, ``signoff sim`` at each corner on the cells of commit 8980477, unchanged
+since), so its offset from the amplitude is 84 to 108 mV, more than the 55 to 75 mV
 in the architecture. Uncompensated this is about 0.5 dB over the corners. The benches set vcal_cm to 0.5 V and
 vcal_ref to 0.625 V, which puts the threshold half a step above -4 dBm at tt.
 
@@ -115,7 +117,8 @@ Comparator offset
 -----------------
 
 The architecture budgets 2 mV of offset sigma. The first cut has 3.5 mV at 0.25 V and 3.3 mV at 0.5 V of
-common mode (20 fixed-seed samples of the comparator alone at tt). A regression over the samples shows
+common mode (20 fixed-seed samples of the comparator alone at tt, in a scratch deck that is not
+committed, so this figure cannot be rerun from the repository). A regression over the samples shows
 that the comparator moves about 2.1 mV for each mV of threshold shift on the input pair, and the latch
 and first buffers add about 1.8 mV of their own. A 16u/1u input pair gives 2.8 and 2.5 mV but doubles
 the kick on the hold nodes. A larger pair with larger filter capacitors, or a preamplifier, is the next
