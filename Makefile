@@ -20,7 +20,7 @@ $(VENV)/installed: requirements.txt
 # LOGIC FOR D_COSIM
 COSIM_SOURCES := benches/cosim_top.sv rtl/harko_cal.sv benches/bit_source.sv
 
-vvp: $(VVP)/harko_cal.vvp $(VVP)/cosim_1010.vvp $(VVP)/cosim_one.vvp $(VVP)/cosim_ones.vvp
+vvp: $(VVP)/harko_cal.vvp $(VVP)/cosim_1010.vvp $(VVP)/cosim_one.vvp
 
 $(VVP)/harko_cal.vvp: rtl/harko_cal.sv
 	@mkdir -p $(VVP)
@@ -34,10 +34,6 @@ $(VVP)/cosim_1010.vvp: $(COSIM_SOURCES)
 $(VVP)/cosim_one.vvp: $(COSIM_SOURCES)
 	@mkdir -p $(VVP)
 	iverilog -g2012 -s cosim_top -P cosim_top.PATTERN=4\'b1000 -P cosim_top.LENGTH=4 -o $@ $(COSIM_SOURCES)
-
-$(VVP)/cosim_ones.vvp: $(COSIM_SOURCES)
-	@mkdir -p $(VVP)
-	iverilog -g2012 -s cosim_top -P cosim_top.PATTERN=4\'b1111 -P cosim_top.LENGTH=4 -o $@ $(COSIM_SOURCES)
 
 # TESTS
 test: setup all

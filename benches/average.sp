@@ -1,11 +1,13 @@
 HARKO average supply power: bypass, code 15, 1010 at 3 Mb/s
 .include $ROOT/cells/harko_core.spice
+.include $ROOT/cells/harko_analog.spice
 .include $ROOT/cells/rz_divider.spice
 .include $ROOT/cells/pa_stage.spice
 .include $ROOT/benches/harko_cal_cosim.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param vcal_cm=0.5 vcal_ref=0.625
+.include $ROOT/benches/sources.spice
 .include $ROOT/benches/fixture.spice
 
 * ENABLE, BYPASS AND CODE 15
@@ -22,8 +24,11 @@ xcal ref_clk rst_n en comp_out bypass code_in code_in code_in code_in bit_clk co
 + cal_on div_run comp_gate bias_on ready data vbench 0 harko_cal_cosim
 .model cosim_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/vvp/cosim_1010.vvp"] delay=10p
 
+* INTEGRATION
+* trapezoidal steps, about 30 % fewer than gear with the whole core
+.option method=trap
 .tran 100p 2.4u 0 100p
-.save v(rf_out) v(en) v(ready) v(bit_clk) v(xcore.on) i(vdd) i(vpa)
+.save v(rf_out) v(en) v(ready) v(bit_clk) v(xcore.xanalog.on) i(vdd) i(vpa)
 
 .control
 run

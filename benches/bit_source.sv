@@ -1,4 +1,4 @@
-`timescale 1ns/1ps
+`timescale 1ns/100ps
 // Bench data source that steps through a fixed bit pattern on each falling edge of bit_clk.
 
 module bit_source #(

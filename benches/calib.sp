@@ -1,31 +1,91 @@
-HARKO calibration to -4 dBm and the first pulse at the chosen code
-.include $ROOT/cells/harko_core.spice
-.include $ROOT/cells/rz_divider.spice
+HARKO calibration search to -4 dBm and the power at the chosen code
+.include $ROOT/cells/harko_analog.spice
 .include $ROOT/cells/pa_stage.spice
-.include $ROOT/benches/harko_cal_cosim.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param vcal_cm=0.5 vcal_ref=0.625
-.include $ROOT/benches/fixture.spice
+.include $ROOT/benches/sources.spice
 
-* ENABLE AND DATA
-* en rises before the first reference edge and the reset ends after it, and every bit is a '1'
-ven en_src 0 pwl(0 0 5n 0 6n {vdd})
-ren en_src en_in 1k
-xen_buf en en_in vbench 0 sg13g2_buf_1
-xtie_rate1 rate1 vbench 0 sg13g2_tielo
-xtie_rate0 rate0 vbench 0 sg13g2_tielo
+* TRIAL CODE
+* set by the search below, one transient for each decision
+.param bit3=1 bit2=0 bit1=0 bit0=0
+vcode3 code3_src 0 {bit3*vdd}
+vcode2 code2_src 0 {bit2*vdd}
+vcode1 code1_src 0 {bit1*vdd}
+vcode0 code0_src 0 {bit0*vdd}
+rcode3 code3_src code3_in 1k
+rcode2 code2_src code2_in 1k
+rcode1 code1_src code1_in 1k
+rcode0 code0_src code0_in 1k
+xcode3_buf code3 code3_in vbench 0 sg13g2_buf_1
+xcode2_buf code2 code2_in vbench 0 sg13g2_buf_1
+xcode1_buf code1 code1_in vbench 0 sg13g2_buf_1
+xcode0_buf code0 code0_in vbench 0 sg13g2_buf_1
 
-* CALIBRATION LOGIC AND DATA SOURCE
-xcal ref_clk rst_n en comp_out 0 0 0 0 0 bit_clk code3 code2 code1 code0 cal_on div_run comp_gate bias_on ready data
-+ vbench 0 harko_cal_cosim
-.model cosim_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/vvp/cosim_ones.vvp"] delay=10p
+* CALIBRATION ENABLES
+* cal_on and the bias hold are high from the start, and no pulse comes
+vcal_src cal_src 0 {vdd}
+rcal_src cal_src cal_in 1k
+xcal_buf cal_on cal_in vbench 0 sg13g2_buf_2
+xbias_buf bias_on cal_in vbench 0 sg13g2_buf_1
+xtie_pulse pulse vbench 0 sg13g2_tielo
 
-.tran 100p 2.05u 0 100p
-.save v(rf_out) v(en) v(ready) v(xcore.on) v(code3) v(code2) v(code1) v(code0)
+* COMPARATOR STROBE
+* the comparator resets until 100 ns and then decides, as at a falling reference edge
+vstrobe strobe_src 0 pwl(0 0 100n 0 101n {vdd})
+rstrobe strobe_src strobe_in 50
+xstrobe_buf comp_clk strobe_in vbench 0 sg13g2_buf_1
 
+* HARKO WITHOUT ITS DIVIDER
+xanalog vdd vdd_pa 0 rf_in rf_out pulse cal_on bias_on code3 code2 code1 code0
++ comp_clk vcal_cm vcal_ref comp_out harko_analog
+xcomp_load comp_out_b comp_out vbench 0 sg13g2_inv_1   $ the logic's input bridge stands for one gate
+.ic v(xanalog.xcomparator.q)=0
+
+* INTEGRATION
+* trapezoidal steps, about 30 % fewer than gear, for 20 samples
+.option method=trap
+
+* SEARCH
+* Each decision is a transient from the operating point at the trial code, read after the
+* strobe. A comparator output of 1 means the detector is above the replica and the bit is cleared,
+* as in the calibration logic. The last transient runs at the chosen code and is the one written.
 .control
-run
+save v(vdd) v(rf_out) v(comp_out) v(code3) v(code2) v(code1) v(code0) v(xanalog.sdet) v(xanalog.srep)
+let code = 0
+let bit = 8
+while bit >= 1
+  let trial = code + bit
+  let b3 = floor(trial/8)
+  let b2 = floor(trial/4) - 2*floor(trial/8)
+  let b1 = floor(trial/2) - 2*floor(trial/4)
+  let b0 = trial - 2*floor(trial/2)
+  alterparam bit3 = $&b3
+  alterparam bit2 = $&b2
+  alterparam bit1 = $&b1
+  alterparam bit0 = $&b0
+  reset
+  tran 100p 105n 0 100p
+  meas tran decision find v(comp_out) at=104n
+  meas tran supply find v(vdd) at=104n
+  let half = supply/2
+  if decision < half
+    let code = trial
+  end
+  echo trial $&trial decision $&decision
+  let bit = floor(bit/2)
+end
+let b3 = floor(code/8)
+let b2 = floor(code/4) - 2*floor(code/8)
+let b1 = floor(code/2) - 2*floor(code/4)
+let b0 = code - 2*floor(code/2)
+alterparam bit3 = $&b3
+alterparam bit2 = $&b2
+alterparam bit1 = $&b1
+alterparam bit0 = $&b0
+reset
+tran 100p 40n 0 100p
+echo chosen code $&code
 write calib.raw
 .endc
 .end

@@ -1,5 +1,6 @@
 HARKO channel: wake-up, calibration to -4 dBm, then 1010 at 3 Mb/s
 .include $ROOT/cells/harko_core.spice
+.include $ROOT/cells/harko_analog.spice
 .include $ROOT/cells/rz_divider.spice
 .include $ROOT/cells/pa_stage.spice
 .include $ROOT/benches/harko_cal_cosim.spice
@@ -9,6 +10,7 @@ HARKO channel: wake-up, calibration to -4 dBm, then 1010 at 3 Mb/s
 * the target amplitude is vcal_ref - vcal_cm plus the detector's own offset, set half a step high
 .param vcal_cm=0.5 vcal_ref=0.625
 
+.include $ROOT/benches/sources.spice
 .include $ROOT/benches/fixture.spice
 
 * ENABLE
@@ -24,9 +26,12 @@ xcal ref_clk rst_n en comp_out 0 0 0 0 0 bit_clk code3 code2 code1 code0 cal_on 
 + vbench 0 harko_cal_cosim
 .model cosim_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/vvp/cosim_1010.vvp"] delay=10p
 
+* INTEGRATION
+* trapezoidal steps, about 30 % fewer than gear with the whole core
+.option method=trap
 .tran 100p 3.1u 0 100p
-.save v(rf_out) v(en) v(ready) v(bit_clk) v(xcore.on) v(cal_on) v(comp_clk) v(comp_out)
-+ v(code3) v(code2) v(code1) v(code0) v(xcore.sdet) v(xcore.srep) i(vdd) i(vpa)
+.save v(rf_out) v(en) v(ready) v(bit_clk) v(xcore.xanalog.on) v(cal_on) v(comp_clk) v(comp_out)
++ v(code3) v(code2) v(code1) v(code0) v(xcore.xanalog.sdet) v(xcore.xanalog.srep) i(vdd) i(vpa)
 
 .control
 run

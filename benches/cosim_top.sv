@@ -1,7 +1,11 @@
-`timescale 1ns/1ps
+`timescale 1ns/100ps
 // Bench top for d_cosim: the calibration logic and the bench's data source in one Icarus run.
 
 // ngspice hosts a single Icarus simulation per run, so both share this top.
+
+// Time precision is 100 ps, the largest step of these benches. ngspice can reject a step after an
+// input event has moved Icarus on, and Icarus cannot go back, so the logic can lead analog time by up
+// to one rejected step. The shim reports a time reversal only where that lead exceeds one tick.
 module cosim_top #(
     parameter int LENGTH = 4,
     parameter logic [31:0] PATTERN = 32'b1010

@@ -2,6 +2,10 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/cells/rz_divider.spice
 
+* TOLERANCE
+* The ring's bench stalls ('Timestep too small' in a reference buffer) at reltol 1e-3 at tt and fast.
+.option reltol=1e-4
+
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vio vio 0 {vdd}

@@ -1,19 +1,8 @@
-* SUPPLIES
-* the stage and the bench cells have their own sources so that each power is measured apart
-vdd vdd 0 {vdd}
-vpa vdd_pa 0 {vdd}
-vbench vbench 0 {vdd}   $ bench cells: reference, control buffers, bridges
-
 * 6 MHZ REFERENCE
 * first rising edge at 20.5 ns, then every 166.667 ns
 vref_src ref_src 0 pulse(0 {vdd} 20n 1n 1n 82.33n 166.667n)
 rref_src ref_src ref_in 50
 xref_buf ref_clk ref_in vbench 0 sg13g2_buf_4
-
-* CARRIER AND ANTENNA
-vrf rf_src 0 sin(0 0.4 922meg)
-rrf rf_src rf_in 50
-rant rf_out 0 50
 
 * RESET
 * Released after the first reference edge. A reset that is low from time zero and ends before any
@@ -21,14 +10,6 @@ rant rf_out 0 50
 vrst rst_src 0 pwl(0 0 30n 0 31n {vdd})
 rrst rst_src rst_in 1k
 xrst_buf rst_n rst_in vbench 0 sg13g2_buf_1
-
-* CALIBRATION REFERENCES
-vcm_src cm_src 0 {vcal_cm}
-rcm_src cm_src vcal_cm 1k
-ccm vcal_cm 0 2p
-vrefc_src refc_src 0 {vcal_ref}
-rrefc_src refc_src vcal_ref 1k
-crefc vcal_ref 0 2p
 
 * COMPARATOR CLOCK
 * the inverted reference gated by comp_gate, so the comparator evaluates while the reference is low
@@ -41,4 +22,4 @@ xcore vdd vdd_pa 0 rf_in rf_out ref_clk data rate1 rate0 div_run cal_on bias_on
 * POWER-UP STATE
 * The comparator's NOR latch holds through reset, so with comp_clk low from the start the operating
 * point lands on its metastable solution, which no real latch keeps. It starts in the 0 state instead.
-.ic v(xcore.xcomparator.q)=0
+.ic v(xcore.xanalog.xcomparator.q)=0

@@ -1,11 +1,13 @@
 HARKO single pulse at 0.3 Mb/s after a long gap, code 15
 .include $ROOT/cells/harko_core.spice
+.include $ROOT/cells/harko_analog.spice
 .include $ROOT/cells/rz_divider.spice
 .include $ROOT/cells/pa_stage.spice
 .include $ROOT/benches/harko_cal_cosim.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param vcal_cm=0.5 vcal_ref=0.625
+.include $ROOT/benches/sources.spice
 .include $ROOT/benches/fixture.spice
 
 * STATIC CONTROLS
@@ -35,8 +37,11 @@ xcal ref_clk rst_n en comp_out 0 0 0 0 0 bit_clk idle_code3 idle_code2 idle_code
 + idle_cal_on idle_div_run idle_comp_gate idle_bias_on idle_ready data vbench 0 harko_cal_cosim
 .model cosim_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/vvp/cosim_one.vvp"] delay=10p
 
+* INTEGRATION
+* trapezoidal steps, about 30 % fewer than gear with the whole core
+.option method=trap
 .tran 100p 1.75u 0 100p
-.save v(rf_out) v(xcore.on) v(bias_on) v(xcore.xdriver.in) v(xcore.xdriver.rep) i(vdd) i(vpa)
+.save v(rf_out) v(xcore.xanalog.on) v(bias_on) v(xcore.xanalog.xdriver.in) v(xcore.xanalog.xdriver.rep) i(vdd) i(vpa)
 
 .control
 run

@@ -1,11 +1,13 @@
 HARKO standby current with enable low and the reference running
 .include $ROOT/cells/harko_core.spice
+.include $ROOT/cells/harko_analog.spice
 .include $ROOT/cells/rz_divider.spice
 .include $ROOT/cells/pa_stage.spice
 .include $ROOT/benches/harko_cal_cosim.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param vcal_cm=0.5 vcal_ref=0.625
+.include $ROOT/benches/sources.spice
 .include $ROOT/benches/fixture.spice
 
 * ENABLE LOW

@@ -4,30 +4,8 @@
 * PULSE TIMING
 xdivider ref_clk div_run rate1 rate0 data pulse bit_clk vdd vss rz_divider
 
-* STAGE ENABLE
-* on = pulse OR cal_on
-xnor_pa on_b pulse nor_mid vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ series pair, four times the NMOS
-xnor_pb nor_mid cal_on vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xnor_na on_b pulse vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xnor_nb on_b cal_on vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xon_p on on_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.68p ad=1.36p ps=4.68u pd=9.36u   $ drives the driver's gating and four NAND gates
-xon_n on on_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-cwire_on on vss 15f   $ estimated wire, driver and stage enables
-
-* RF PATH
-xdriver rf_in on bias_on drv vdd vss pa_driver
-xstage drain drv on code3 code2 code1 code0 vdd vss pa_stage
-xinductor vdd_pa drain pa_inductor
-xmatch drain rf_out vss pa_match
-cwire_drain drain vss 20f   $ estimated wire, array drain to the pad
-cwire_rf rf_out vss 30f     $ estimated wire and pad, antenna port
-
-* CALIBRATION
-xbias cal_on ib_det ib_rep vdd vss cal_bias
-xdetector rf_out vcal_cm ib_det sdet vdd vss peak_detector
-xreplica vcal_ref ib_rep srep vdd vss replica
-xcomparator sdet srep comp_clk comp_out vdd vss strongarm
-cwire_sdet sdet vss 2f   $ estimated wire, matched pair to the comparator
-cwire_srep srep vss 2f
+* STAGE, DRIVER AND CALIBRATION
+xanalog vdd vdd_pa vss rf_in rf_out pulse cal_on bias_on code3 code2 code1 code0
++ comp_clk vcal_cm vcal_ref comp_out harko_analog
 
 .ends

@@ -122,4 +122,29 @@ committed, so this figure cannot be rerun from the repository). A regression ove
 that the comparator moves about 2.1 mV for each mV of threshold shift on the input pair, and the latch
 and first buffers add about 1.8 mV of their own. A 16u/1u input pair gives 2.8 and 2.5 mV but doubles
 the kick on the hold nodes. A larger pair with larger filter capacitors, or a preamplifier, is the next
-step. The row ``calibrated_power_mismatch`` (20 samples of the whole calibration) judges the result.
+step. The row ``calibrated_power_mismatch`` (20 samples of the search, below) judges the result.
+
+Mismatch samples
+----------------
+
+The ``calib`` bench runs the search on ``harko_analog``, the core without its divider, because the
+divider holds half of the core's transistors and plays no part until the search is over. Its control
+script takes the logic's decisions in the logic's order: trial codes 1000, then one bit lower each time,
+keeping a bit while the comparator reads 0. Each decision is a transient of its own from the operating
+point at the trial code, with the comparator strobed at 100 ns. The detector is then within 0.5 mV of its
+final level (1.5 mV at 60 ns), against 27 mV between codes 5 and 6 at tt. A last 40 ns transient at the
+chosen code gives the power. Every run keeps its mismatch sample through these transients.
+
+Because every decision starts afresh, the bench does not see a detector that has not settled from the
+previous code. That case is held by the detector rows (``detector_settle_down`` and
+``detector_settle_up``) at every corner, and the channel bench runs the whole sequence with the logic in
+d_cosim at every corner, without mismatch.
+
+The earlier bench ran the whole sequence with the logic in d_cosim. It took 14 to 16 minutes a sample
+on the design machine (commit f3fbe38) and more than 30 minutes on the CI machine, where each of its 20
+samples timed out. The search bench takes 32 to 60 s a sample on the design machine.
+
+The project row ``calibrated_power_mismatch_fast`` runs the same 20 samples at the fast corner, where
+the code step near -4 dBm is coarsest. In ``signoff sim`` of the calib bench at fast (20 samples) the
+search chose code 3 or 4 and gave -5.28 to -2.94 dBm, inside the limits but within 0.22 dB of the lower
+one, so quantisation still takes most of the budget there.

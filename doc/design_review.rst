@@ -84,8 +84,9 @@ here are in ``signoff/harko.limits.toml`` or in the project's own part of ``sign
      - CI would take about 45 minutes, and near its limit if simulation is slower than planned.
      - high
      - The pulse gap is cut to about 1.1 us by the bias hold, and CPU time is measured for every bench.
-       CI still takes about 50 minutes on 8 cores, because each of the 20 mismatch samples of the
-       calibration takes about 15 CPU-minutes (open item ``ci_time``).
+       The mismatch samples run the search without the divider, one short transient a decision, and
+       the benches run at reltol 1e-3. The channel bench is still the longest run of CI, at 12 to 16
+       minutes on the design machine (open item ``ci_time``).
      - CI's own time, with each bench's time in the README
    * - R1
      - The rows that the specification sets on the extracted layout (code-15 power, efficiency, span) are
@@ -101,9 +102,10 @@ here are in ``signoff/harko.limits.toml`` or in the project's own part of ``sign
      - high
      - Not fixed yet. A source resistor in each unit, a narrower switch and a tank tuned toward the slow
        corner were tried and none narrowed the spread (``calibration.rst``). A corner-tracking level for
-       casc[k] is an architecture change and gets its own review first. Mismatch samples at the fast
-       corner wait for that fix, because 20 more runs of the calibration would double CI's time.
-     - row ``calibrated_power`` at the fast corner (channel bench); open item ``calibration_fast_step``
+       casc[k] is an architecture change and gets its own review first. The 20 mismatch samples now also
+       run at the fast corner (project row ``calibrated_power_mismatch_fast``).
+     - rows ``calibrated_power`` at the fast corner (channel bench) and ``calibrated_power_mismatch_fast``;
+       open item ``calibration_fast_step``
        in ``signoff/pending``
    * - R3
      - In bypass nothing started the driver's bias hold before div_run, so the first '1' could start from a

@@ -1,7 +1,8 @@
 """Wall time of every bench run of a signoff report folder, read from the files each run leaves.
 
 Each run is one single-threaded ngspice process, so its wall time is close to its CPU time when no
-more runs than cores go at once.
+more runs than cores go at once. The simulated time lists the stop time of each tran line of the deck,
+once, even where a control loop repeats it.
 """
 
 import os
@@ -34,8 +35,7 @@ def runs(spec_folder):
             ends = [os.path.join(folder, name) for name in ("post.log", "run.log") if os.path.isfile(os.path.join(folder, name))]
             wall = max(os.path.getmtime(end) for end in ends) - os.path.getmtime(deck)
             with open(deck) as handle:
-                found = TRAN.search(handle.read())
-            simulated = seconds(found["stop"]) if found else 0.0
+                simulated = tuple(seconds(found["stop"]) for found in TRAN.finditer(handle.read()))
             table[bench].append((run, wall, simulated))
     return table
 
@@ -50,8 +50,8 @@ def main(spec_folder):
     for bench, items in table.items():
         walls = [wall for _, wall, _ in items]
         total += sum(walls)
-        simulated = max(sim for _, _, sim in items)
-        print(f"| {bench} | {len(items)} | {simulated * 1e9:.0f} ns | {min(walls):.0f} to {max(walls):.0f} | {sum(walls) / 60:.1f} |")
+        simulated = " + ".join(f"{stop * 1e9:.0f}" for stop in max(sim for _, _, sim in items))
+        print(f"| {bench} | {len(items)} | {simulated} ns | {min(walls):.0f} to {max(walls):.0f} | {sum(walls) / 60:.1f} |")
     print(f"| all | {sum(len(items) for items in table.values())} | | | {total / 60:.1f} |")
 
 

@@ -1,4 +1,4 @@
-`timescale 1ns/1ps
+`timescale 1ns/100ps
 // Wake-up sequencer and 4-bit successive-approximation search of the HARKO power code.
 
 module harko_cal (

@@ -22,7 +22,7 @@ def body():
     plot = load("pulse.raw")
     t = plot["time"]
     vdd = float(np.max(plot["v(bias_on)"]))
-    pulses = bit_slots(t, plot["v(xcore.on)"], vdd / 2)
+    pulses = bit_slots(t, plot["v(xcore.xanalog.on)"], vdd / 2)
     if len(pulses) != 1:
         raise measure.MeasureError(f"{len(pulses)} pulses, one expected")
     rise, fall = pulses[0]
@@ -35,8 +35,8 @@ def body():
 
     # the input carries the coupled carrier, so its level is a mean over whole periods
     held_from = rise - HELD_PERIODS / measure.CARRIER_HZ
-    input_level = measure.integrate(t, plot["v(xcore.xdriver.in)"], held_from, rise) / (rise - held_from)
-    held_level = measure.integrate(t, plot["v(xcore.xdriver.rep)"], held_from, rise) / (rise - held_from)
+    input_level = measure.integrate(t, plot["v(xcore.xanalog.xdriver.in)"], held_from, rise) / (rise - held_from)
+    held_level = measure.integrate(t, plot["v(xcore.xanalog.xdriver.rep)"], held_from, rise) / (rise - held_from)
     measure.emit("hold_error_mv", abs(input_level - held_level) * 1e3)
 
     power = supply_power(plot, vdd)

@@ -107,7 +107,7 @@ environment in `build/venv` with the packages of `requirements.txt`):
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one block a file: `tspc_dff`, `rz_divider`, `pa_driver`, `pa_unit`, `pa_stage`, `pa_match`, `pa_inductor`, `cal_bias`, `peak_detector`, `replica`, `strongarm`, `harko_core` |
+| `cells/` | one block a file: `tspc_dff`, `rz_divider`, `pa_driver`, `pa_unit`, `pa_stage`, `pa_match`, `pa_inductor`, `cal_bias`, `peak_detector`, `replica`, `strongarm`, `harko_analog` (the core without its divider) and `harko_core` |
 | `rtl/` | `harko_cal.sv`, the calibration logic |
 | `benches/` | ngspice decks, one a bench, the d_cosim wrapper of the logic and the bench's data source |
 | `harko/` | the measurements (raw-file reader, carrier power, efficiency, envelope edges, energy, supply power) and the post scripts of the benches |
