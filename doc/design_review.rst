@@ -85,7 +85,7 @@ here are in ``signoff/harko.limits.toml`` or in the project's own part of ``sign
      - high
      - The pulse gap is cut to about 1.1 us by the bias hold, and CPU time is measured for every bench.
        The mismatch samples run the search without the divider, one short transient a decision, and
-       the benches run at reltol 1e-3. The channel bench is still the longest run of CI, at 12 to 16
+       the benches run at reltol 1e-3. The channel bench is still the longest run of CI, at 12 to 15
        minutes on the design machine (open item ``ci_time``).
      - CI's own time, with each bench's time in the README
    * - R1

@@ -24,14 +24,9 @@ ngspice through d_cosim.
 
 ## Results
 
-Figures from `signoff run signoff/harko.toml` in `.ci/run` on a clean clone of commit f3fbe38, all on the
-schematic, except the mismatch row, which is from the same run of commit abe835b (see below). The
-typical value is at tt, the worst is over the corners that the row names (tt, slow and fast unless said).
-In the run of commit f3fbe38 the calibration bench stopped before its first pulse, after the reset of
-the benches had moved past the first reference edge, so its 20 samples gave no value. The bench now runs
-to 2.05 us. Its figures here are from commit abe835b, whose logic started unknown for one period
-(doc/failures.rst). In the run of commit 13b7355, with the bench fixed, the 13 samples that had finished
-when this was written gave -4.02 to -3.88 dBm, all at code 5. The rest of that run had not finished.
+Figures from `signoff run signoff/harko.toml` in `.ci/run` on a clean clone of commit 3dc84af, all on the
+schematic. The typical value is at tt, the worst is over the corners that the row names (tt, slow and
+fast unless said).
 
 | Row | Figure | Limit | Typical | Worst (corner) | Status |
 |---|---|---|---|---|---|
@@ -43,11 +38,11 @@ when this was written gave -4.02 to -3.88 dBm, all at code 5. The rest of that r
 | channel_typical | bits of 1010 at 3 Mb/s sent wrongly after calibration, tt | 0 | 0 | | met |
 | channel | the same at every corner | 0 | 0 | 0 | met |
 | enable_to_pulse | enable to the first pulse within 1 dB of its power | at most 2000 ns | 1840 ns | 1843 ns (slow) | met |
-| calibrated_power | power after calibration to -4 dBm | -5.5 to -2.5 dBm | -3.94 dBm | -5.23 dBm (slow) | met |
-| calibrated_power_mismatch | the same, 20 mismatch samples at tt | -5.5 to -2.5 dBm | | -4.02 to -3.85 dBm | met |
-| average_power_3m | supply power at 3 Mb/s, 1010, code 15, tt | at most 2 mW | 1.46 mW | | met |
+| calibrated_power | power after calibration to -4 dBm | -5.5 to -2.5 dBm | -3.95 dBm | -5.24 dBm (slow) | met |
+| calibrated_power_mismatch | the search alone (calib bench), 20 mismatch samples at tt | -5.5 to -2.5 dBm | | -4.21 to -4.01 dBm | met |
+| average_power_3m | supply power at 3 Mb/s, 1010, code 15, tt | at most 2 mW | 1.47 mW | | met |
 | divider_ratios | wrong ratios of 2, 4, 8, 20 | 0 | 0 | 0 | met |
-| driver_stability | output power on, kicked, no carrier | at most -40 dBm | -278 dBm | -242 dBm (slow) | met |
+| driver_stability | output power on, kicked, no carrier | at most -40 dBm | -277 dBm | -242 dBm (slow) | met |
 | driver_startup | dead bias node to 1 dB of settled power | at most 150 ns | 8.0 ns | 16.6 ns (slow) | met |
 | pulse_startup | pulse edge to 1 dB of settled power after a long gap | at most 30 ns | 6.2 ns | 11.0 ns (slow) | met |
 | rate_scaling | power at 0.3 Mb/s over that at 3 Mb/s, from the model | at most 13 % | | | pending: no model |
@@ -55,7 +50,7 @@ when this was written gave -4.02 to -3.88 dBm, all at code 5. The rest of that r
 | logic_bench, logic_unknowns | the logic's bench around the model, reset test | 0 | | | pending: not built |
 | flow_violations, flow_slack | harko_cal through the OpenROAD flow | 0, at least 0 ns | | | pending: not built |
 | envelope_rise (stretch) | envelope 10-90 % rise | at most 10 ns | 3.2 ns | 5.1 ns (slow) | met |
-| standby_current (stretch) | supply current with enable low, fast, 85 C | at most 2 uA | | 0.65 uA (fast) | met |
+| standby_current (stretch) | supply current with enable low, fast, 85 C | at most 2 uA | | 0.64 uA (fast) | met |
 
 The project's own rows hold the review's cases:
 
@@ -66,14 +61,15 @@ The project's own rows hold the review's cases:
 | detector_settle_down | settling after the amplitude falls from 0.37 to 0.20 V | at most 250 ns | 206 ns (tt) | met |
 | detector_settle_up | settling after the amplitude rises from 0.20 to 0.37 V | at most 80 ns | 61 ns (slow) | met |
 | bypass_first_pulse | first pulse after a wake-up in bypass, to 1 dB of its power | at most 30 ns | 7.0 ns (tt) | met |
+| calibrated_power_mismatch_fast | the search alone, 20 mismatch samples at fast | -5.5 to -2.5 dBm | -5.28 to -2.94 dBm (fast) | met |
 
-Other figures of the same run: 972 pJ a pulse and 1.46 uW idle at tt (pulse bench), 0.46 mW of driver
+Other figures of the same run: 972 pJ a pulse and 1.46 uW idle at tt (pulse bench), 0.47 mW of driver
 power while on at tt (carrier bench). Output power against code at the three corners is in
 `doc/power_vs_code.png` (`make code-sweep`, outside CI).
 
 ![Channel at tt](doc/channel_tt.png)
 
-The channel at tt (`doc/channel_tt.png`, from the channel run at tt of commit f3fbe38): en rises 2 ns after a
+The channel at tt (`doc/channel_tt.png`, from the channel run at tt of commit 3dc84af): en rises 2 ns after a
 reference edge, the search settles for one period, tries 1000, 0100, 0110 and 0101, and keeps code 5.
 The first pulse then follows one period after ready, and the pattern 1010 is sent at 3 Mb/s.
 
@@ -117,26 +113,30 @@ environment in `build/venv` with the packages of `requirements.txt`):
 
 ## Bench times
 
-From `.ci/run` on a clean clone of commit f3fbe38, on 8 cores with every run on one thread (printed by
-`python3 -m harko.bench_times`). The whole sign-off took 2911 s, over the 30-minute aim, and the 20
-calibration samples take three quarters of it.
+From `.ci/run` on a clean clone of commit 3dc84af on the design machine, 8 cores with every run on
+one thread (printed by `python3 -m harko.bench_times`). The whole sign-off took 889 s. The calib bench
+runs its 105 ns transient once for each of four decisions and then the 40 ns one, for 20 samples at tt
+and 20 at fast.
 
 | Bench | Runs | Simulated time | Wall time a run (s) | All runs (CPU-min) |
 |---|---|---|---|---|
-| average | 1 | 2400 ns | 364 | 6.1 |
-| calib | 20 | 1900 ns | 814 to 937 | 291.4 |
-| carrier | 3 | 70 ns | 14 to 22 | 0.9 |
-| channel | 3 | 3100 ns | 1104 to 1189 | 57.5 |
-| comparator | 3 | 1423 ns | 14 to 50 | 1.3 |
-| detector | 3 | 1081 ns | 19 to 20 | 1.0 |
-| divider | 3 | 3900 ns | 41 to 58 | 2.5 |
-| pulse | 3 | 1750 ns | 223 to 238 | 11.6 |
-| quiet | 3 | 200 ns | 11 to 13 | 0.6 |
-| standby | 1 | 1200 ns | 94 | 1.6 |
-| wakeup | 3 | 300 ns | 58 to 71 | 3.2 |
-| all | 46 | | | 377.7 |
+| average | 1 | 2400 ns | 260 | 4.3 |
+| calib | 40 | 105 + 40 ns | 30 to 33 | 20.8 |
+| carrier | 3 | 70 ns | 18 | 0.9 |
+| channel | 3 | 3100 ns | 704 to 888 | 38.8 |
+| comparator | 3 | 1423 ns | 21 | 1.1 |
+| detector | 3 | 1081 ns | 31 | 1.6 |
+| divider | 3 | 3900 ns | 73 to 108 | 4.4 |
+| pulse | 3 | 1750 ns | 163 to 233 | 9.4 |
+| quiet | 3 | 200 ns | 15 to 16 | 0.8 |
+| standby | 1 | 1200 ns | 82 | 1.4 |
+| wakeup | 3 | 300 ns | 69 to 72 | 3.5 |
+| all | 66 | | | 86.9 |
 
-The calibration bench now simulates 2050 ns, about 8 % more than in this run.
+The CI machine ran the benches that finished about four times slower than this (average bench
+1516 s in CI on commit 0490992, 364 s here for the same deck in the run of commit f3fbe38). The channel bench is the longest run, so its time-out
+is raised to 90 minutes in `signoff/harko.toml`. CI's aim of 30 minutes is not met (open item
+`ci_time`).
 
 ## Packages
 
