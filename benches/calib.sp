@@ -50,10 +50,13 @@ xcomp_load comp_out_b comp_out vbench 0 sg13g2_inv_1   $ the logic's input bridg
 * Each decision is a transient from the operating point at the trial code, read after the
 * strobe. A comparator output of 1 means the detector is above the replica and the bit is cleared,
 * as in the calibration logic. The last transient runs at the chosen code and is the one written.
+* A measure that is missing, or a comparator output that is not within 10 % of a rail, leaves no raw
+* file, so the post script fails the run.
 .control
 save v(vdd) v(rf_out) v(comp_out) v(code3) v(code2) v(code1) v(code0) v(xanalog.sdet) v(xanalog.srep)
 let code = 0
 let bit = 8
+let failed = 0
 while bit >= 1
   let trial = code + bit
   let b3 = floor(trial/8)
@@ -66,9 +69,19 @@ while bit >= 1
   alterparam bit0 = $&b0
   reset
   tran 100p 105n 0 100p
+  let decision = -1
+  let supply = -1
   meas tran decision find v(comp_out) at=104n
   meas tran supply find v(vdd) at=104n
   let half = supply/2
+  if supply < 0 | decision < -0.5
+    echo missing measure at trial $&trial
+    let failed = 1
+  end
+  if decision > 0.1*supply & decision < 0.9*supply
+    echo no decision at trial $&trial: comp_out $&decision V
+    let failed = 1
+  end
   if decision < half
     let code = trial
   end
@@ -86,6 +99,8 @@ alterparam bit0 = $&b0
 reset
 tran 100p 40n 0 100p
 echo chosen code $&code
-write calib.raw
+if failed = 0
+  write calib.raw
+end
 .endc
 .end

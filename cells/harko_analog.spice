@@ -4,11 +4,11 @@
 * STAGE ENABLE
 * on = pulse OR cal_on
 xnor_pa on_b pulse nor_mid vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ series pair, four times the NMOS
-xnor_pb nor_mid cal_on vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xnor_na on_b pulse vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xnor_nb on_b cal_on vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnor_pb nor_mid cal_on vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ same as its partner
+xnor_na on_b pulse vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ parallel pull-downs, one alone pulls on_b low
+xnor_nb on_b cal_on vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ same as its partner
 xon_p on on_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.68p ad=1.36p ps=4.68u pd=9.36u   $ drives the driver's gating and four NAND gates
-xon_n on on_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xon_n on on_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ half the PMOS, so both edges match
 cwire_on on vss 15f   $ estimated wire, driver and stage enables
 
 * RF PATH

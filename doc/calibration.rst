@@ -131,8 +131,10 @@ The ``calib`` bench runs the search on ``harko_analog``, the core without its di
 divider holds half of the core's transistors and plays no part until the search is over. Its control
 script takes the logic's decisions in the logic's order: trial codes 1000, then one bit lower each time,
 keeping a bit while the comparator reads 0. Each decision is a transient of its own from the operating
-point at the trial code, with the comparator strobed at 100 ns. The detector is then within 0.5 mV of its
-final level (1.5 mV at 60 ns), against 27 mV between codes 5 and 6 at tt. A last 40 ns transient at the
+point at the trial code, with the comparator strobed at 100 ns. At 90 ns the detector is within 0.5 mV of
+its level at 290 ns (1.5 mV at 60 ns), against 27 mV between codes 5 and 6 (codes 4, 5, 6 and 8 in a copy
+of calib sample 1 at tt, run by hand with 300 ns transients). The other corners were not checked this
+way. The detector rows put the upward settling to 3 mV at 52 to 61 ns over the corners. A last 40 ns transient at the
 chosen code gives the power. Every run keeps its mismatch sample through these transients.
 
 Because every decision starts afresh, the bench does not see a detector that has not settled from the
@@ -142,9 +144,11 @@ d_cosim at every corner, without mismatch.
 
 The earlier bench ran the whole sequence with the logic in d_cosim. It took 14 to 16 minutes a sample
 on the design machine (commit f3fbe38) and more than 30 minutes on the CI machine, where each of its 20
-samples timed out. The search bench takes 32 to 60 s a sample on the design machine.
+samples timed out. The search bench takes 30 to 33 s a sample on the design machine (run of commit
+3dc84af). It reads the comparator 4 ns after the strobe, and a missing measure or an output more than
+10 % of the supply away from both rails fails the run.
 
 The project row ``calibrated_power_mismatch_fast`` runs the same 20 samples at the fast corner, where
-the code step near -4 dBm is coarsest. In ``signoff sim`` of the calib bench at fast (20 samples) the
-search chose code 3 or 4 and gave -5.28 to -2.94 dBm, inside the limits but within 0.22 dB of the lower
-one, so quantisation still takes most of the budget there.
+the code step near -4 dBm is coarsest. In the run of commit 3dc84af the search chose code 3 or 4 there
+and gave -5.28 to -2.94 dBm, inside the limits but within 0.22 dB of the lower one, so quantisation
+still takes most of the budget. At tt all 20 samples chose code 5 (-4.21 to -4.01 dBm).

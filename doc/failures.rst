@@ -141,16 +141,19 @@ Sign-off time-outs on the CI machine
 - Seen in CI on commit 0490992: every channel run and every calib sample stopped at signoff's
   30-minute limit, so ``channel_typical``, ``channel``, ``enable_to_pulse``, ``calibrated_power`` and
   ``calibrated_power_mismatch`` gave no value. The same benches had taken 14 to 20 minutes a run on the
-  design machine. The runs that did finish in CI took about four times as long as on the design machine
-  (average bench 1516 s against 364 s).
+  design machine in the run of commit f3fbe38. The runs that did finish in CI took about four times as
+  long as in that run (average bench 1516 s against 364 s).
 - Cause: while the stage runs, the driver's edges hold ngspice to steps of about 6 ps at reltol 1e-4, so
-  the 1.2 us for which the stage is on during a search cost about 190,000 steps of the whole core. The
-  calib bench ran that whole sequence, with the logic in d_cosim, for each of its 20 samples.
-- Fix: reltol 1e-3, which takes steps of about 14 ps there. It moves code-15 power in the carrier bench
-  at tt from 3.472 to 3.465 dBm, and the channel at tt keeps code 5 (-3.90 against -3.94 dBm). The channel bench integrates with the trapezoidal rule,
-  which takes about 30 % fewer steps than gear there. The calib bench runs the search on the core
-  without its divider as a trim search, one short transient for each decision (``calibration.rst``),
-  in about 40 s a sample.
+  the 1.2 us for which the stage is on during a search cost about 190,000 steps of the whole core (a
+  copy of calib sample 1 at tt, run by hand with ngspice's step statistics). The calib bench ran that
+  whole sequence, with the logic in d_cosim, for each of its 20 samples.
+- Fix: reltol 1e-3, which takes steps of about 14 ps there (the same copy). It moves code-15 power in
+  the carrier bench at tt from 3.472 to 3.465 dBm (copies of the carrier run at tt at both tolerances).
+  The channel, average, pulse and calib benches integrate with the trapezoidal rule, which took 130,556
+  steps of the channel at tt against 185,298 with gear (copies of the channel run at tt, by hand). The
+  calib bench runs the search on the core without its divider as a trim search, one short transient for
+  each decision (``calibration.rst``), in 30 to 33 s a sample in the run of commit 3dc84af. In that run
+  the channel at tt keeps code 5 at -3.95 dBm.
 
 Time reversal in the Icarus shim
 --------------------------------
@@ -162,14 +165,15 @@ Time reversal in the Icarus shim
   precision, which was 1 ps. The looser tolerance rejects more steps, so leads of a few ps appeared.
 - Fix: the logic and the bench top use a 100 ps precision, the largest step of the benches. A lead of up
   to one rejected step is then within one tick. The logic's outputs still leave at the analog time of
-  the clock edge plus the d_cosim delay.
+  the clock edge plus the d_cosim delay: in the channel at tt of the run of commit ae1c6cd, cal_on and
+  the code bits switch 0.40 to 0.47 ns after the reference source's mid-edge, with no step of 100 ps.
 
 Divider bench stalled at the looser tolerance
 ---------------------------------------------
 
-- Seen in the divider bench at tt and fast after the move to reltol 1e-3: 'Timestep too small' at 2.35
+- Seen in the divider bench at tt and fast in a full ``signoff run`` after the move to reltol 1e-3: 'Timestep too small' at 2.35
   to 3.52 us in a reference buffer of the bench, with gear and with the trapezoidal rule alike.
 - Cause: not traced further. The same deck ran every corner at reltol 1e-4 without a stall. Series
-  resistors on its sources made the slow corner take about nine minutes instead of one, so they were
-  taken out again.
+  resistors on its sources made the slow corner take about nine minutes instead of one (``signoff sim``
+  of the divider at slow), so they were taken out again.
 - Fix: the divider deck sets reltol 1e-4 for itself, which costs about a minute a run.
