@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
 
-.PHONY: all setup vvp test channel code-sweep signoff clean
+.PHONY: all setup vvp test channel code-sweep crossings signoff clean layout layout-plots
 
 all: vvp
 
@@ -49,6 +49,43 @@ code-sweep: setup all
 	signoff sim signoff/harko.toml code_sweep --corner tt,slow,fast -j 4 --out build/signoff/code_sweep \
 	  --at code=1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
 	$(PYTHON) -m harko.plot_sweep build/signoff/code_sweep/spec/code_sweep doc/power_vs_code.png
+
+# CROSSINGS, OUTSIDE CI
+# each block's shortest bench once at the corners of signoff/crossings/harko.toml
+CROSSINGS := slow_hot,fast_hot_low,fast_cold_high,slow_passives_bcs,fast_passives_wcs
+CROSSING_BENCHES := carrier wakeup quiet vcasc detector comparator divider
+
+crossings: setup all
+	@mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+	  signoff sim signoff/crossings/harko.toml $$bench --corner $(CROSSINGS) -j 5 \
+	    --out build/crossings/$$bench > build/crossings_$$bench.log 2>&1; \
+	  echo "$$bench: exit $$?"; tail -n 40 build/crossings_$$bench.log | grep -E '^row|^SIGNOFF|rror'; \
+	done
+
+# DRAWN CELLS
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+
+layout: build/layout/pa_driver.gds build/layout/pa_stage.gds
+
+# a script that stops early leaves no GDS, so make fails
+build/layout/pa_driver.gds: layout/pa_driver.tcl layout/resistor_layers.py
+	@mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) layout/pa_driver.tcl </dev/null
+	test -s $@
+	klayout -zz -r layout/resistor_layers.py -rd gds=$@
+
+build/layout/pa_stage.gds: layout/pa_stage.tcl cells/pa_unit.spice cells/pa_stage.spice
+	@mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) layout/pa_stage.tcl </dev/null
+	test -s $@
+
+layout-plots: layout
+	klayout -zz -r layout/plot.py -rd gds=build/layout/pa_driver.gds -rd png=doc/layout_pa_driver.png
+	klayout -zz -r layout/plot.py -rd gds=build/layout/pa_stage.gds -rd png=doc/layout_pa_stage.png
 
 # SIGN-OFF
 signoff: setup all

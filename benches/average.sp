@@ -6,7 +6,7 @@ HARKO average supply power: bypass, code 15, 1010 at 3 Mb/s
 .include $ROOT/benches/harko_cal_cosim.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param vcal_cm=0.5 vcal_ref=0.625
+.param vcal_cm=0.35 vcal_ref=0.5495
 .include $ROOT/benches/sources.spice
 .include $ROOT/benches/fixture.spice
 
@@ -21,7 +21,7 @@ xtie_code code_in vbench 0 sg13g2_tiehi
 
 * CALIBRATION LOGIC AND DATA SOURCE
 xcal ref_clk rst_n en comp_out bypass code_in code_in code_in code_in bit_clk code3 code2 code1 code0
-+ cal_on div_run comp_gate bias_on ready data vbench 0 harko_cal_cosim
++ cal_on div_run comp_clk bias_on ready data vbench 0 harko_cal_cosim
 .model cosim_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/vvp/cosim_1010.vvp"] delay=10p
 
 * INTEGRATION

@@ -1,4 +1,4 @@
-HARKO RF path at codes 15 and 1, always on, then turned off
+HARKO RF path at codes 15 and 1, always on, then turned off and on at eight carrier phases
 .include $ROOT/cells/pa_stage.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -8,11 +8,20 @@ vdd15 vdd15 0 {vdd}
 vdd1 vdd1 0 {vdd}
 vpa15 vdd_pa15 0 {vdd}
 vpa1 vdd_pa1 0 {vdd}
+vcb15 vdd_cb15 0 {vdd}   $ casc_bias, apart from the driver
+vcb1 vdd_cb1 0 {vdd}
 vbench vbench 0 {vdd}   $ bench cells
 
 * ENABLES
-* on falls at 50 ns, so the ratings see the turn-off
-von_src on_src 0 pulse({vdd} 0 50n 0.5n 0.5n 1u 2u)
+* on is high from the start, so the operating point holds the settled bias. After the 25 to 50 ns
+* window on falls and rises again eight times, each edge an eighth of a carrier period later in
+* the carrier's phase than the one before, so that the ratings see every turn-off and turn-on.
+von_src on_src 0 pwl(0 {vdd} 50.0000n {vdd} 50.5000n 0 65.0000n 0 65.5000n {vdd} 80.1356n {vdd}
++ 80.6356n 0 95.1356n 0 95.6356n {vdd} 110.2711n {vdd} 110.7711n 0 125.2711n 0 125.7711n {vdd}
++ 140.4067n {vdd} 140.9067n 0 155.4067n 0 155.9067n {vdd} 170.5423n {vdd} 171.0423n 0
++ 185.5423n 0 186.0423n {vdd} 200.6779n {vdd} 201.1779n 0 215.6779n 0 216.1779n {vdd}
++ 230.8134n {vdd} 231.3134n 0 245.8134n 0 246.3134n {vdd} 260.9490n {vdd} 261.4490n 0
++ 275.9490n 0 276.4490n {vdd})
 ron_src on_src on_in 1k
 xon_buf15 on15 on_in vbench 0 sg13g2_buf_2
 xon_buf1 on1 on_in vbench 0 sg13g2_buf_2
@@ -38,57 +47,33 @@ rrf1 rf_src rf_in1 50
 
 * CODE 15
 xdriver15 rf_in15 on15 bias_on15 drv15 vdd15 0 pa_driver
-xstage15 drain15 drv15 on15 code15_3 code15_2 code15_1 code15_0 vdd15 0 pa_stage
+xstage15 drain15 drv15 on15 code15_3 code15_2 code15_1 code15_0 vcasc15 vdd15 0 pa_stage
+xcasc_bias15 vcasc15 on15 bias_on15 vdd_cb15 0 casc_bias
 xinductor15 vdd_pa15 drain15 pa_inductor
 xmatch15 drain15 rf_out15 0 pa_match
 cwire_drain15 drain15 0 20f   $ estimated wire, array drain to the pad
-cwire_rf15 rf_out15 0 30f   $ estimated wire and pad
+cwire_drain_pad15 drain15 0 100f   $ estimated, bond pad and ESD stack
+cwire_rf15 rf_out15 0 30f   $ estimated wire
+cwire_rf_pad15 rf_out15 0 100f   $ estimated, bond pad and ESD stack
+cwire_rf_plate15 rf_out15 0 80f   $ estimated, C1 bottom plate to substrate
 rant15 rf_out15 0 50
 
 * CODE 1
 xdriver1 rf_in1 on1 bias_on1 drv1 vdd1 0 pa_driver
-xstage1 drain1 drv1 on1 code1_3 code1_2 code1_1 code1_0 vdd1 0 pa_stage
+xstage1 drain1 drv1 on1 code1_3 code1_2 code1_1 code1_0 vcasc1 vdd1 0 pa_stage
+xcasc_bias1 vcasc1 on1 bias_on1 vdd_cb1 0 casc_bias
 xinductor1 vdd_pa1 drain1 pa_inductor
 xmatch1 drain1 rf_out1 0 pa_match
 cwire_drain1 drain1 0 20f   $ estimated wire, array drain to the pad
-cwire_rf1 rf_out1 0 30f   $ estimated wire and pad
+cwire_drain_pad1 drain1 0 100f   $ estimated, bond pad and ESD stack
+cwire_rf1 rf_out1 0 30f   $ estimated wire
+cwire_rf_pad1 rf_out1 0 100f   $ estimated, bond pad and ESD stack
+cwire_rf_plate1 rf_out1 0 80f   $ estimated, C1 bottom plate to substrate
 rant1 rf_out1 0 50
 
-.tran 10p 70n 0 10p
+.tran 10p 300n 0 10p
 
-.save v(rf_out15) v(rf_out1) v(vdd_pa15) v(vdd_pa1) i(vpa15) i(vpa1) i(vdd15)
-* every terminal net of the MOS devices, for the ratings
-.save v(bias_on1) v(bias_on15) v(code15_0) v(code15_1) v(code15_2) v(code15_3) v(code1_0) v(code1_1)
-+ v(code1_2) v(code1_3) v(drain1) v(drain15) v(drv1) v(drv15) v(on1) v(on15) v(vdd15) v(vdd1)
-+ v(xdriver1.bias_b) v(xdriver1.foot) v(xdriver1.head) v(xdriver1.in) v(xdriver1.nor_mid)
-+ v(xdriver1.on_b) v(xdriver1.rep) v(xdriver1.rep_foot) v(xdriver1.rep_head) v(xdriver1.x1)
-+ v(xdriver1.x2) v(xdriver1.x3) v(xdriver15.bias_b) v(xdriver15.foot) v(xdriver15.head)
-+ v(xdriver15.in) v(xdriver15.nor_mid) v(xdriver15.on_b) v(xdriver15.rep) v(xdriver15.rep_foot)
-+ v(xdriver15.rep_head) v(xdriver15.x1) v(xdriver15.x2) v(xdriver15.x3) v(xstage1.casc0)
-+ v(xstage1.casc0_b) v(xstage1.casc1) v(xstage1.casc1_b) v(xstage1.casc2) v(xstage1.casc2_b)
-+ v(xstage1.casc3) v(xstage1.casc3_b) v(xstage1.nand0_mid) v(xstage1.nand1_mid) v(xstage1.nand2_mid)
-+ v(xstage1.nand3_mid) v(xstage1.xdummy1.mid) v(xstage1.xdummy1.source) v(xstage1.xdummy2.mid)
-+ v(xstage1.xdummy2.source) v(xstage1.xunit1.mid) v(xstage1.xunit1.source) v(xstage1.xunit10.mid)
-+ v(xstage1.xunit10.source) v(xstage1.xunit11.mid) v(xstage1.xunit11.source) v(xstage1.xunit12.mid)
-+ v(xstage1.xunit12.source) v(xstage1.xunit13.mid) v(xstage1.xunit13.source) v(xstage1.xunit14.mid)
-+ v(xstage1.xunit14.source) v(xstage1.xunit15.mid) v(xstage1.xunit15.source) v(xstage1.xunit2.mid)
-+ v(xstage1.xunit2.source) v(xstage1.xunit3.mid) v(xstage1.xunit3.source) v(xstage1.xunit4.mid)
-+ v(xstage1.xunit4.source) v(xstage1.xunit5.mid) v(xstage1.xunit5.source) v(xstage1.xunit6.mid)
-+ v(xstage1.xunit6.source) v(xstage1.xunit7.mid) v(xstage1.xunit7.source) v(xstage1.xunit8.mid)
-+ v(xstage1.xunit8.source) v(xstage1.xunit9.mid) v(xstage1.xunit9.source) v(xstage15.casc0)
-+ v(xstage15.casc0_b) v(xstage15.casc1) v(xstage15.casc1_b) v(xstage15.casc2) v(xstage15.casc2_b)
-+ v(xstage15.casc3) v(xstage15.casc3_b) v(xstage15.nand0_mid) v(xstage15.nand1_mid)
-+ v(xstage15.nand2_mid) v(xstage15.nand3_mid) v(xstage15.xdummy1.mid) v(xstage15.xdummy1.source)
-+ v(xstage15.xdummy2.mid) v(xstage15.xdummy2.source) v(xstage15.xunit1.mid)
-+ v(xstage15.xunit1.source) v(xstage15.xunit10.mid) v(xstage15.xunit10.source)
-+ v(xstage15.xunit11.mid) v(xstage15.xunit11.source) v(xstage15.xunit12.mid)
-+ v(xstage15.xunit12.source) v(xstage15.xunit13.mid) v(xstage15.xunit13.source)
-+ v(xstage15.xunit14.mid) v(xstage15.xunit14.source) v(xstage15.xunit15.mid)
-+ v(xstage15.xunit15.source) v(xstage15.xunit2.mid) v(xstage15.xunit2.source) v(xstage15.xunit3.mid)
-+ v(xstage15.xunit3.source) v(xstage15.xunit4.mid) v(xstage15.xunit4.source) v(xstage15.xunit5.mid)
-+ v(xstage15.xunit5.source) v(xstage15.xunit6.mid) v(xstage15.xunit6.source) v(xstage15.xunit7.mid)
-+ v(xstage15.xunit7.source) v(xstage15.xunit8.mid) v(xstage15.xunit8.source) v(xstage15.xunit9.mid)
-+ v(xstage15.xunit9.source)
+* every node is saved: the ratings walk every MOS terminal of the netlist
 
 .control
 run

@@ -8,7 +8,7 @@ HARKO channel: wake-up, calibration to -4 dBm, then 1010 at 3 Mb/s
 
 * REFERENCES FOR A -4 DBM TARGET
 * the target amplitude is vcal_ref - vcal_cm plus the detector's own offset, set half a step high
-.param vcal_cm=0.5 vcal_ref=0.625
+.param vcal_cm=0.35 vcal_ref=0.5495
 
 .include $ROOT/benches/sources.spice
 .include $ROOT/benches/fixture.spice
@@ -22,7 +22,7 @@ xtie_rate1 rate1 vbench 0 sg13g2_tielo
 xtie_rate0 rate0 vbench 0 sg13g2_tielo
 
 * CALIBRATION LOGIC AND DATA SOURCE
-xcal ref_clk rst_n en comp_out 0 0 0 0 0 bit_clk code3 code2 code1 code0 cal_on div_run comp_gate bias_on ready data
+xcal ref_clk rst_n en comp_out 0 0 0 0 0 bit_clk code3 code2 code1 code0 cal_on div_run comp_clk bias_on ready data
 + vbench 0 harko_cal_cosim
 .model cosim_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/vvp/cosim_1010.vvp"] delay=10p
 

@@ -29,11 +29,15 @@ rant rf_out 0 50
 
 * RF PATH
 xdriver rf_in on bias_on drv vdd 0 pa_driver
-xstage drain drv on code3 code2 code1 code0 vdd 0 pa_stage
+xstage drain drv on code3 code2 code1 code0 vcasc vdd 0 pa_stage
+xcasc_bias vcasc on bias_on vdd 0 casc_bias
 xinductor vdd_pa drain pa_inductor
 xmatch drain rf_out 0 pa_match
 cwire_drain drain 0 20f   $ estimated wire, array drain to the pad
-cwire_rf rf_out 0 30f   $ estimated wire and pad
+cwire_drain_pad drain 0 100f   $ estimated, bond pad and ESD stack
+cwire_rf rf_out 0 30f   $ estimated wire
+cwire_rf_pad rf_out 0 100f   $ estimated, bond pad and ESD stack
+cwire_rf_plate rf_out 0 80f   $ estimated, C1 bottom plate to substrate
 
 .tran 10p 50n 0 10p
 .save v(rf_out) i(vpa)

@@ -1,4 +1,4 @@
-HARKO StrongARM comparator: decisions at 0.5 mV held through reset
+HARKO StrongARM comparator: decisions held through reset, decision time at 1 mV
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/cells/strongarm.spice
@@ -16,18 +16,24 @@ Xclk_inv clk ref vdd vss sg13g2_inv_1
 Cwire_clk clk vss 10f
 
 * INPUTS
-* Alternating sign at 0.5 mV, four decisions at 0.25 V and four at 0.5 V common mode.
-* Each trial changes at the rising reference edge, inside the reset phase.
-Vinp inp_src 0 pwl(0 0.24975 171.6667n 0.24975 172.6667n 0.25025 338.3333n 0.25025 339.3333n 0.24975
-+ 505n 0.24975 506n 0.25025 671.6667n 0.25025 672.6667n 0.49975 838.3333n 0.49975 839.3333n 0.50025
-+ 1005n 0.50025 1006n 0.49975 1171.6667n 0.49975 1172.6667n 0.50025)
-Vinn inn_src 0 pwl(0 0.25025 171.6667n 0.25025 172.6667n 0.24975 338.3333n 0.24975 339.3333n 0.25025
-+ 505n 0.25025 506n 0.24975 671.6667n 0.24975 672.6667n 0.50025 838.3333n 0.50025 839.3333n 0.49975
-+ 1005n 0.49975 1006n 0.50025 1171.6667n 0.50025 1172.6667n 0.49975)
-Rinp inp_src inp 1k
-Rinn inn_src inn 1k
-Cinp inp vss 100f
-Cinn inn vss 100f
+* Alternating sign, each trial set at the rising reference edge inside the reset phase. Decisions
+* 1 to 8 are at 0.5 mV, four at 0.22 V and four at 0.40 V common mode, the ends of where the
+* detector and the replica meet over the corners. Decisions 9 to 12 are at 1 mV, two at each.
+Vinp inp_src 0 pwl(0 0.21975 171.6667n 0.21975 172.6667n 0.22025 338.3334n 0.22025 339.3334n 0.21975
++ 505.0001n 0.21975 506.0001n 0.22025 671.6668n 0.22025 672.6668n 0.39975 838.3335n 0.39975 839.3335n 0.40025
++ 1005n 0.40025 1006n 0.39975 1171.667n 0.39975 1172.667n 0.40025 1338.334n 0.40025 1339.334n 0.2195
++ 1505n 0.2195 1506n 0.2205 1671.667n 0.2205 1672.667n 0.3995 1838.334n 0.3995 1839.334n 0.4005)
+Vinn inn_src 0 pwl(0 0.22025 171.6667n 0.22025 172.6667n 0.21975 338.3334n 0.21975 339.3334n 0.22025
++ 505.0001n 0.22025 506.0001n 0.21975 671.6668n 0.21975 672.6668n 0.40025 838.3335n 0.40025 839.3335n 0.39975
++ 1005n 0.39975 1006n 0.40025 1171.667n 0.40025 1172.667n 0.39975 1338.334n 0.39975 1339.334n 0.2205
++ 1505n 0.2205 1506n 0.2195 1671.667n 0.2195 1672.667n 0.4005 1838.334n 0.4005 1839.334n 0.3995)
+
+* SOURCE IMPEDANCE
+* the ripple filters of the detector and the replica
+Rinp inp_src inp 6k
+Rinn inn_src inn 6k
+Cinp inp vss 0.5p
+Cinn inn vss 0.5p
 
 * DEVICE UNDER TEST AND ITS LOAD
 Xdut inp inn clk out vdd vss strongarm
@@ -36,16 +42,18 @@ Cwire_out out vss 10f
 
 .control
 save v(clk) v(out)
-tran 20p 1423n
+tran 20p 2090n
 
 * CHECK EACH DECISION
-* Odd decisions expect out high. A decision counts as wrong or lost when out leaves its expected level at any time from
-* 10 ns after the clk rise to just before the next one, which covers the whole reset phase.
+* Odd decisions expect out high. A decision counts as wrong or lost when out leaves its expected
+* level at any time from 10 ns after the clk rise to just before the next one, which covers the
+* whole reset phase. Every decision flips out, so its delay is the clk rise to the out crossing.
 let decision_errors = 0
 let t_decide_ns = 0
+let t_decide_half_ns = 0
 let period = 166.6667e-9
 let k = 0
-while k < 8
+while k < 12
   let rise = k + 1
   let tclk = 0
   meas tran tclk when v(clk)=$&vhalf rise=$&rise
@@ -77,8 +85,14 @@ while k < 8
     if delay > period/2
       let delay = period
     end
-    if delay*1e9 > t_decide_ns
-      let t_decide_ns = delay*1e9
+    if k > 7
+      if delay*1e9 > t_decide_ns
+        let t_decide_ns = delay*1e9
+      end
+    else
+      if delay*1e9 > t_decide_half_ns
+        let t_decide_half_ns = delay*1e9
+      end
     end
   end
   let k = k + 1
@@ -86,5 +100,6 @@ end
 
 print decision_errors
 print t_decide_ns
+print t_decide_half_ns
 .endc
 .end

@@ -20,7 +20,7 @@ module cosim_top #(
     output logic [3:0] code,
     output logic       cal_on,
     output logic       div_run,
-    output logic       comp_gate,
+    output logic       comp_clk,
     output logic       bias_on,
     output logic       ready,
     output logic       data
@@ -28,7 +28,7 @@ module cosim_top #(
 
     harko_cal calibration (
         .clk, .rst_n, .en, .comp, .bypass, .code_in,
-        .code, .cal_on, .div_run, .comp_gate, .bias_on, .ready
+        .code, .cal_on, .div_run, .comp_clk, .bias_on, .ready
     );
 
     bit_source #(.LENGTH(LENGTH), .PATTERN(PATTERN)) source (.bit_clk, .rst_n, .data);

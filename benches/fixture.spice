@@ -11,10 +11,6 @@ vrst rst_src 0 pwl(0 0 30n 0 31n {vdd})
 rrst rst_src rst_in 1k
 xrst_buf rst_n rst_in vbench 0 sg13g2_buf_1
 
-* COMPARATOR CLOCK
-* the inverted reference gated by comp_gate, so the comparator evaluates while the reference is low
-xcomp_clk comp_clk ref_clk comp_gate vbench 0 sg13g2_nor2b_1
-
 * HARKO
 xcore vdd vdd_pa 0 rf_in rf_out ref_clk data rate1 rate0 div_run cal_on bias_on
 + code3 code2 code1 code0 comp_clk vcal_cm vcal_ref comp_out bit_clk harko_core

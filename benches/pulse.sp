@@ -6,7 +6,7 @@ HARKO single pulse at 0.3 Mb/s after a long gap, code 15
 .include $ROOT/benches/harko_cal_cosim.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param vcal_cm=0.5 vcal_ref=0.625
+.param vcal_cm=0.35 vcal_ref=0.5495
 .include $ROOT/benches/sources.spice
 .include $ROOT/benches/fixture.spice
 
@@ -19,7 +19,7 @@ xtie_code2 code2 vbench 0 sg13g2_tiehi
 xtie_code1 code1 vbench 0 sg13g2_tiehi
 xtie_code0 code0 vbench 0 sg13g2_tiehi
 xtie_cal_on cal_on vbench 0 sg13g2_tielo
-xtie_comp_gate comp_gate vbench 0 sg13g2_tielo
+xtie_comp_clk comp_clk vbench 0 sg13g2_tielo
 
 * BIAS HOLD, THEN THE DIVIDER
 * the hold starts at 30 ns and the divider at 1024 ns, so the first pulse meets a gap of about 1.16 us
@@ -34,7 +34,7 @@ xrun_buf div_run run_in vbench 0 sg13g2_buf_1
 * a single '1', then zeros; the logic itself stays idle with en low
 xtie_en en vbench 0 sg13g2_tielo
 xcal ref_clk rst_n en comp_out 0 0 0 0 0 bit_clk idle_code3 idle_code2 idle_code1 idle_code0
-+ idle_cal_on idle_div_run idle_comp_gate idle_bias_on idle_ready data vbench 0 harko_cal_cosim
++ idle_cal_on idle_div_run idle_comp_clk idle_bias_on idle_ready data vbench 0 harko_cal_cosim
 .model cosim_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/vvp/cosim_one.vvp"] delay=10p
 
 * INTEGRATION

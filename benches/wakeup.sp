@@ -26,28 +26,37 @@ rrf_high rf_src rf_in_high 50
 
 * INPUT NODE AT GROUND
 xdriver_low rf_in_low on_low bias_on_low drv_low vdd 0 pa_driver
-xstage_low drain_low drv_low on_low code code code code vdd 0 pa_stage
+xstage_low drain_low drv_low on_low code code code code vcasc_low vdd 0 pa_stage
+xcasc_bias_low vcasc_low on_low bias_on_low vdd 0 casc_bias
 xinductor_low vdd_pa drain_low pa_inductor
 xmatch_low drain_low rf_out_low 0 pa_match
 cwire_drain_low drain_low 0 20f   $ estimated wire, array drain to the pad
-cwire_rf_low rf_out_low 0 30f   $ estimated wire and pad
+cwire_drain_pad_low drain_low 0 100f   $ estimated, bond pad and ESD stack
+cwire_rf_low rf_out_low 0 30f   $ estimated wire
+cwire_rf_pad_low rf_out_low 0 100f   $ estimated, bond pad and ESD stack
+cwire_rf_plate_low rf_out_low 0 80f   $ estimated, C1 bottom plate to substrate
 rant_low rf_out_low 0 50
 
 * INPUT NODE AT VDD
 xdriver_high rf_in_high on_high bias_on_high drv_high vdd 0 pa_driver
-xstage_high drain_high drv_high on_high code code code code vdd 0 pa_stage
+xstage_high drain_high drv_high on_high code code code code vcasc_high vdd 0 pa_stage
+xcasc_bias_high vcasc_high on_high bias_on_high vdd 0 casc_bias
 xinductor_high vdd_pa drain_high pa_inductor
 xmatch_high drain_high rf_out_high 0 pa_match
 cwire_drain_high drain_high 0 20f   $ estimated wire, array drain to the pad
-cwire_rf_high rf_out_high 0 30f   $ estimated wire and pad
+cwire_drain_pad_high drain_high 0 100f   $ estimated, bond pad and ESD stack
+cwire_rf_high rf_out_high 0 30f   $ estimated wire
+cwire_rf_pad_high rf_out_high 0 100f   $ estimated, bond pad and ESD stack
+cwire_rf_plate_high rf_out_high 0 80f   $ estimated, C1 bottom plate to substrate
 rant_high rf_out_high 0 50
 
 * DEAD INPUT NODES
-* The operating point holds each input node at its rail, as after a long time with the hold off.
-.ic v(xdriver_low.in)=0 v(xdriver_high.in)={vdd}
+* The operating point holds each input node at its rail, as after a long time with the hold off,
+* and the cascode bias reservoirs empty, as if the start window had been missed.
+.ic v(xdriver_low.in)=0 v(xdriver_high.in)={vdd} v(vcasc_low)=0 v(vcasc_high)=0
 
 .tran 10p 300n 0 10p
-.save v(rf_out_low) v(rf_out_high) v(on_low) v(xdriver_low.in) v(xdriver_high.in)
+.save v(rf_out_low) v(rf_out_high) v(on_low) v(xdriver_low.in) v(xdriver_high.in) v(vcasc_low) v(vcasc_high)
 
 .control
 run

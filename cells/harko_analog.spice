@@ -13,11 +13,22 @@ cwire_on on vss 15f   $ estimated wire, driver and stage enables
 
 * RF PATH
 xdriver rf_in on bias_on drv vdd vss pa_driver
-xstage drain drv on code3 code2 code1 code0 vdd vss pa_stage
+* The stage's enable port takes bias_on, so the cascode gates sit at vcasc for the whole wake-up
+* and only the driver is pulsed. Switching them at each pulse would take about 1.3 pC from the
+* reservoir at every pulse start, which the bias cannot restore to 0.5 % within 20 ns.
+xstage drain drv on code3 code2 code1 code0 vcasc vdd vss pa_stage
+xcasc_bias vcasc on bias_on vdd vss casc_bias
 xinductor vdd_pa drain pa_inductor
 xmatch drain rf_out vss pa_match
 cwire_drain drain vss 20f   $ estimated wire, array drain to the pad
-cwire_rf rf_out vss 30f     $ estimated wire and pad, antenna port
+cwire_rf rf_out vss 30f     $ estimated wire, antenna port
+
+* PAD AND PLATE LOADS
+* Estimates until the core is drawn: the drain leaves the core through a pad to the off-core
+* inductor, and C1's bottom plate (Metal5) sits on rf_out.
+cwire_drain_pad drain vss 100f   $ estimated, bond pad and ESD stack
+cwire_rf_pad rf_out vss 100f     $ estimated, bond pad and ESD stack
+cwire_rf_plate rf_out vss 80f    $ estimated, C1 bottom plate to substrate
 
 * CALIBRATION
 xbias cal_on ib_det ib_rep vdd vss cal_bias

@@ -36,8 +36,4 @@ Xbuf1_n x3 x2 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u 
 Xbuf2_p drv x3 vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u   $ 17 switch gates, about 0.3 pF
 Xbuf2_n drv x3 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
 
-* WIRE LOADS
-Cwire_in in vss 2f   $ estimated
-Cwire_x3 x3 vss 5f   $ estimated
-
 .ends pa_driver

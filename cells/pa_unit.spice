@@ -2,8 +2,9 @@
 
 * SWITCH AND CASCODE
 * No source resistor: at the slow corner the cascode has only 0.2 V of overdrive, so any
-* degeneration costs more power there than it removes at the fast corner.
-Xswitch mid gate vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u   $ 3 um fingers, mid node under 0.15 V at the slow corner
-Xcascode drain casc mid vss sg13_hv_nmos w=21u l=0.45u ng=7 as=4.44p ad=4.44p ps=27u pd=27u   $ 3 um fingers, -0.3 dBm at ss, 1.08 V, -40 C
+* degeneration costs more power there than it removes at the fast corner. casc_bias takes
+* the spread out instead, so the unit is sized for the slow corner alone.
+Xswitch mid gate vss vss sg13_lv_nmos w=9u l=0.13u ng=3 as=2.16p ad=2.16p ps=13.44u pd=13.44u   $ 3 um fingers, a third of the cascode's width keeps mid low at the slow corner
+Xcascode drain casc mid vss sg13_hv_nmos w=27u l=0.45u ng=9 as=5.55p ad=5.55p ps=33.7u pd=33.7u   $ 3 um fingers, code 15 at +1.7 dBm at ss, 1.08 V, -40 C with the drain's layout loads
 
 .ends pa_unit

@@ -3,13 +3,13 @@
 * COUPLING AND GATE BIAS
 * The bottom plate of Cac faces rf_out, the low-impedance side. The bias path is split
 * around a small capacitor so that the carrier stays off the vcal_cm line.
-Xcac gate rf_out cap_cmim w=36u l=36u                  $ about 2 pF, over 20 times the gate load
+Xcac gate rf_out cap_cmim w=50u l=50u                  $ about 3.7 pF, the gate keeps 98 % of the carrier
 Xbias_in vcal_cm bias_mid vss rhigh w=0.5u l=17u       $ about 50 kohm
-Xbias_out bias_mid gate vss rhigh w=0.5u l=17u         $ about 50 kohm, 0.2 us with Cac
+Xbias_out bias_mid gate vss rhigh w=0.5u l=17u         $ about 50 kohm, 0.4 us with Cac
 Xbias_cap bias_mid vss cap_cmim w=18u l=18u            $ about 0.5 pF, under 1 % of the carrier reaches vcal_cm
 
 * FOLLOWER AND HOLD
-Xfollow vdd gate ib vss sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ 20 um2 for matching, weak inversion at the peaks
+Xfollow vdd gate ib vss sg13_lv_nmos w=36u l=0.8u ng=4 as=9.54p ad=6.84p ps=56.12u pd=37.52u  $ W/L 45, average inversion coefficient about 0.05 at 2 uA
 Xhold ib vss cap_cmim w=23u l=23u                      $ 0.8 pF
 
 * RIPPLE FILTER

@@ -1,7 +1,12 @@
 .subckt replica vcal_ref ib srep vdd vss
 
 * FOLLOWER AND HOLD
-Xfollow vdd vcal_ref ib vss sg13_lv_nmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u  $ same as the detector
+* Two devices in series act as one of twice the length, so the replica runs at 45 / 14.1 = 3.2
+* times the detector's current density on the same 2 uA. That ratio cancels the temperature
+* slope of the detector's conduction-angle offset and leaves the trip about 0.7 dB above
+* vcal_ref - vcal_cm. Each device keeps the detector's length, so short-channel effects match.
+Xfollow_top vdd vcal_ref mid vss sg13_lv_nmos w=22.5u l=0.8u ng=2 as=7.65p ad=4.275p ps=46.36u pd=23.26u  $ 36 um2 in all, 0.65 mV sigma
+Xfollow_bot mid vcal_ref ib vss sg13_lv_nmos w=22.5u l=0.8u ng=2 as=7.65p ad=4.275p ps=46.36u pd=23.26u
 Xhold ib vss cap_cmim w=23u l=23u                      $ same as the detector
 
 * FILTER
@@ -10,6 +15,7 @@ Xhold ib vss cap_cmim w=23u l=23u                      $ same as the detector
 Xfilter ib srep vss rppd w=0.5u l=11.5u                $ same as the detector
 Xsmooth srep vss cap_cmim w=18u l=18u                  $ same as the detector
 
+Cwire_mid mid vss 5f
 Cwire_hold ib vss 10f
 Cwire_srep srep vss 10f
 .ends replica

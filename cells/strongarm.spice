@@ -8,12 +8,12 @@ Xclk_n clkb clk vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=
 * The tail is a weak switch on purpose. It starves the input pair into moderate inversion,
 * where its gain during integration is high enough to push the latch offset below the pair's own.
 Xtail tail clkb vdd vdd sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u    $ about 40 uA at typical
-Xin_p xa inp tail vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  $ 8 um2, 1.1 mV pair sigma
-Xin_n xb inn tail vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  $ 8 um2, 1.1 mV pair sigma
+Xin_p xa inp tail vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  $ 8 um2, 1.1 mV pair sigma, and the kick grows with the area
+Xin_n xb inn tail vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  $ 8 um2, 1.1 mV pair sigma, and the kick grows with the area
 
 * REGENERATION
-Xlatch_pa oa ob xa vdd sg13_lv_pmos w=2u l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ larger is slower and refers more offset to the input
-Xlatch_pb ob oa xb vdd sg13_lv_pmos w=2u l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ larger is slower and refers more offset to the input
+Xlatch_pa oa ob xa vdd sg13_lv_pmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ 1.2 um2, the largest share of the offset after the pair
+Xlatch_pb ob oa xb vdd sg13_lv_pmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ 1.2 um2, the largest share of the offset after the pair
 Xlatch_na oa ob vss vss sg13_lv_nmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ 0.3 mV at the input
 Xlatch_nb ob oa vss vss sg13_lv_nmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ 0.3 mV at the input
 

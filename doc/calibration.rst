@@ -1,18 +1,196 @@
 Calibration accuracy
 ====================
 
-The search compares the peak detector on rf_out with the replica follower fed from vcal_ref, and keeps
-a bit while the detector is below the replica. Its accuracy is set by four terms: the size of a code step
-near the target, the detector's conduction-angle offset over temperature, the comparator's and
-followers' mismatch, and the ripple on the hold capacitor. The specification allows 1.5 dB around the
--4 dBm target at every corner.
+The search compares a source-follower peak detector on rf_out with a replica follower fed from
+vcal_ref, and keeps a bit while the detector is below the replica. vcal_ref - vcal_cm is the
+target amplitude itself (0.1995 V for -4 dBm into 50 ohm) in every bench. Any offset that centres
+the search between two codes is part of the circuit.
+
+The specification allows 1.5 dB around -4 dBm at every corner. The budget in the architecture
+spends it as follows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Budget
+   * - Quantisation, half of a step of at most 1.4 dB
+     - 0.70 dB
+   * - Detector trip over temperature and corners
+     - 0.15 dB
+   * - Comparator and followers, 3 sigma
+     - 0.45 dB
+   * - Ripple on the hold node
+     - 0.09 dB
+   * - Pulse power against the continuous wave of the search
+     - 0.10 dB
+
+Replica density ratio
+---------------------
+
+The detector's follower conducts only near the carrier's peaks, so its output sits below the peak
+by a conduction-angle term of about n Vt ln(sqrt(2 pi A / n Vt)). A replica at the same current
+density cancels the gate-source drop but not this term, which grows with temperature. The replica
+therefore runs at K times the detector's current density. The temperature slope of the trip
+vanishes for K near sqrt(2 pi A / (e n Vt)), and the offset that is left, n Vt / 2 at room
+temperature, puts the trip about 0.7 dB above the reference. That is half a step, so one ratio both
+tracks temperature and centres the search.
+
+The circuit:
+
+- The detector follower is 36u/0.8u (W/L 45) on 2 uA, so its average inversion coefficient is
+  about 0.05. Cac is 3.7 pF, so the gate keeps 98 % of the carrier.
+- The replica is two 22.5u/0.8u devices in series, which act as one device of twice the length.
+  Its density is 45 / 14.1 = 3.2 times the detector's, on the same 2 uA.
+- cal_bias feeds both from two units each of one mirror, so the two currents match.
+
+Equal currents matter more than the ratio suggests. The StrongARM's input pair takes and returns
+its channel charge at every strobe and reset, which kicks both comparator inputs by 40 to 100 mV.
+A peak detector lifted by a kick can only discharge through its sink, while one pushed down
+recovers through its follower. A first version set K by the current (1 uA against 3.5 to 5.5 uA)
+and its detector was still 10 to 12 mV short of its level at the next strobe, while the replica
+had recovered. With equal currents and equal capacitors both hold nodes follow the same
+exponential law in weak inversion, so the kick reaches the comparator as a common-mode step and
+the trip no longer depends on the size of the input pair (194.3 mV with a 32u pair against 194.5 mV
+with a 16u pair at K = 4.5, detector bench at tt on the stage of commit 1405395).
+
+We measured the ratio rather than taking it from the formula. On the stage of commit 1405395, at
+tt, the trip was 179.4 mV at K = 5.5, 194.9 mV at K = 4.5 and 214.4 mV at K = 3.4. At K = 3.4 it
+moved 2.1 mV from -40 to 85 C (215.4, 214.4 and 213.3 mV), slightly falling with temperature, so
+the final K of 3.2 is closer to the 3.7 of the formula and flatter still.
+
+Detector trip
+-------------
+
+The detector bench drives the detector from harko_analog, the real stage and match, with the code
+stepped through sg13g2_buf_1 cells at the rising reference edges, as the logic steps it. The
+comparator runs on its 6 MHz clock. A staircase from code 3 to code 11 gives the detector less the
+replica over the 13.5 ns before each strobe, against the rf_out amplitude fitted over the same
+window. The trip is the amplitude where the difference crosses zero, interpolated between the two
+codes on either side. The same bench then steps the code from 11 down to 7 and back up for the
+settling rows, and takes the ripple at the two codes on either side of the trip, where it can move a
+decision.
+
+The row ``detector_trip`` holds the trip to 212.4 to 220.0 mV, which is 0.7 dB above the reference
+with the 0.16 dB that the budget leaves after quantisation, mismatch, ripple and pulse power.
+
+.. list-table:: Detector bench, ``signoff sim signoff/harko.toml detector --corner tt,slow,fast``, stage with casc_bias
+   :header-rows: 1
+
+   * - Corner
+     - Trip (mV)
+     - Above the reference (dB)
+     - Common mode (V)
+     - Ripple (mV)
+     - Settle down (ns)
+     - Settle up (ns)
+   * - slow
+     - 218.9
+     - 0.81
+     - 0.230
+     - 0.98
+     - 216
+     - 72
+   * - tt
+     - 215.6
+     - 0.67
+     - 0.309
+     - 1.63
+     - 210
+     - 59
+   * - fast
+     - 215.7
+     - 0.68
+     - 0.380
+     - 1.14
+     - 221
+     - 57
+
+The ripple at code 11, which is not a row, is 0.59 to 2.07 mV (largest at fast). A run takes about
+200 s.
+
+The spread over the corners comes mostly from the stage. The detector follows the carrier's peak,
+while the power is that of the fundamental, and the stage's harmonics move one against the other.
+On the stage of commit 1405395, without casc_bias, the peak was 0.996 times the fitted amplitude at
+slow, 1.022 times at tt and 1.044 times at fast, and the trip (at K = 3.4) spread 9.1 mV, from 220.4
+mV at slow to 211.3 mV at fast. With a pure sine from a 50 ohm source the same cells tripped at
+217.8 and 215.4 mV. With casc_bias the spread is 3.4 mV. A low-pass filter before the follower would
+trade this error for the spread of its own RC over the corners, so none was added.
+
+Comparator
+----------
+
+The StrongARM has a PMOS input pair of 16u/0.5u (8 um2) because the follower outputs sit at 0.23 to
+0.38 V over the corners. A pair of twice the area, with cross-coupled PMOS of 4u/0.3u, gave 1.19 mV
+of offset sigma against 1.60 mV for the first cut (30 samples with the same seeds, 0.33 V), but it
+doubled the kick, and the detector's ripple reading at tt rose from 1.26 to 2.06 mV, over its 2 mV
+limit. The 4u/0.3u cross-coupled PMOS stayed with the 16u pair, where they changed nothing
+measurable (1.78 against 1.79 mV, 40 samples with the same seeds, 0.30 V).
+
+The ``comparator_offset`` bench holds the comparator alone at the common mode of the trip at tt
+(0.30 V), behind the 6 kohm and 0.5 pF of the ripple filters. Each mismatch sample finds its offset
+by an 11-step successive approximation over +-24 mV, each step one evaluation from the reset
+operating point, read from the latch nodes 9 ns after the strobe. A sample takes about 2.7 s.
+
+.. list-table:: Comparator figures
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - Offset sigma, 200 samples, 0.30 V
+     - 1.61 mV (-4.25 to 4.16 mV)
+     - ``signoff sim signoff/harko.toml comparator_offset --samples 200``
+   * - Decision time at 1 mV
+     - 5.19 ns at slow, 3.57 ns at tt, 2.76 ns at fast
+     - ``signoff sim signoff/harko.toml comparator --corner tt,slow,fast``
+   * - Decisions at 0.5 mV wrong or lost through reset
+     - 0 at every corner
+     - the same run
+
+The first cut's comparator, run on the same offset bench, gives 1.55 mV at 0.33 V (200 samples),
+and 1.90 and 1.61 mV at 0.25 and 0.50 V (40 samples each). Its earlier figure of 3.3 to 3.5 mV came
+from an uncommitted deck and could not be reproduced. The offset is split about evenly between the
+input pair and the rest. In a 30-sample run with mismatch only on the pair the sigma was 1.17 mV,
+with mismatch everywhere else 0.93 mV, and of that the cross-coupled PMOS gave 0.72 mV and the
+cross-coupled NMOS 0.29 mV.
+
+Search under mismatch
+---------------------
+
+The ``calib`` bench runs the search on ``harko_analog``, the core without its divider, taking the
+logic's decisions in the logic's order: trial 1000, then one bit lower each time, keeping a bit
+while the comparator reads 0. Each decision is a transient from the operating point at the trial
+code, with the comparator strobed at 100 ns. The logic reads comp_out at the next rising reference
+edge, 83.3 ns later.
+
+- Every decision runs twice, with the NOR latch preset to 0 and to 1. A comparator that has not
+  decided by the read leaves its preset, so the two runs disagree, and the run then fails.
+- A run stops 15 ns after the strobe when both StrongARM outputs are at the rails and the latch
+  already holds their decision, because nothing can change it before the read while comp_clk stays
+  high. Any other run is simulated again up to the read. Running every decision to the read costs
+  97 s a sample at tt against 63 s.
+- The detector less the replica over the 13.5 ns before each strobe is printed as that decision's
+  margin (``margin_bit3_mv`` to ``margin_bit0_mv``), which is not a row.
+- A missing measure, an output more than 10 % of the supply from both rails, or two presets that
+  disagree leave no raw file, so the post script fails.
+- A last 40 ns transient at the chosen code gives the power.
+
+Mismatch samples run at tt (``calibrated_power_mismatch``), at fast
+(``calibrated_power_mismatch_fast``) and at slow (``calibrated_power_mismatch_slow``), 20 each.
+Because every decision starts afresh, this bench does not see a detector that has not settled from
+the previous code. The detector rows and the channel bench, which runs the whole sequence with the
+logic in d_cosim, hold that case.
+
+On the stage of commit 1405395, without mismatch, the search chose code 10 at slow (-3.71 dBm,
+52 s), code 5 at tt (-3.96 dBm, 63 s) and code 3 at fast (-5.08 dBm, 63 s). The smallest margin was
+4.0 mV at slow, bit 0. The mismatch rows have not been run on the new cells.
 
 Step size over corners
 ----------------------
 
-Output power against code, from ``make code-sweep`` (the ``code_sweep`` bench at every code and at the
-three corners of ``signoff/harko.toml``, schematic, run on commit abe835b; the RF cells have not
-changed since):
+Output power against code, from ``make code-sweep`` (the ``code_sweep`` bench at every code and at
+the three corners, schematic, run on commit abe835b with the cascode gates at vdd):
 
 .. list-table:: Output power (dBm) at codes 1 to 15
    :header-rows: 1
@@ -82,73 +260,18 @@ changed since):
      - 4.8
      - 5.0
 
-The plot is ``doc/power_vs_code.png``.
+With the cascode gates at vdd the unit current at fast was about 2.6 times that at slow, because the
+cascode's overdrive moved from about 0.2 V to about 0.7 V. So -4 dBm fell near code 10 at slow, near
+code 5 at tt and between codes 3 and 4 at fast, where a step was about 2.3 dB. Three attempts on the
+fast-corner step came first:
 
-The unit current at fast is about 2.6 times that at slow, because the cascode's overdrive (vdd less its
-threshold) moves from about 0.2 V to about 0.7 V. So -4 dBm falls near code 10 at slow, near code 5 at
-tt and between codes 3 and 4 at fast, where a step is about 2.3 dB. Quantisation alone can then take
-1.2 dB of the 1.5 dB at fast.
-
-Attempts on the fast-corner step:
-
-1. A source resistor in each unit (200 ohm rppd), as the second design review suggested. It cut
-   code-15 power by 3.5 dB at slow and 1.5 dB at fast, so the spread grew from 4.4 to 6.4 dB, because
-   the resistor takes a larger share of the small overdrive at slow. Dropped.
+1. A source resistor in each unit (200 ohm rppd). It cut code-15 power by 3.5 dB at slow and 1.5
+   dB at fast, so the spread grew from 4.4 to 6.4 dB, because the resistor takes a larger share of
+   the small overdrive at slow. Dropped.
 2. A narrower LV switch. The spread grew too. Dropped.
-3. A tank tuned toward the slow corner's capacitors. It moved power by 0.2 to 0.3 dB, since the loaded
-   Q is about 2.7. Dropped.
+3. A tank tuned toward the slow corner's capacitors. It moved power by 0.2 to 0.3 dB, since the
+   loaded Q is about 2.7. Dropped.
 
-What is left is an architecture change, which needs its own review before it is built: a
-corner-tracking high level for casc[k] (a replica unit fed from a reference current, with a large
-decoupling capacitor because the gate drivers switch 3.75 pF of cascode-gate capacitance from it), or a
-finer least significant bit. A fifth bit costs one more comparison cycle, which the 2 us enable-to-pulse
-limit no longer allows. The item stays open in ``signoff/pending`` as ``calibration_fast_step``.
-
-Detector offset
----------------
-
-The detector's output rises 116, 103 and 92 mV above its idle level at a 0.20 V amplitude at slow, tt
-and fast (detector bench, ``signoff sim`` at each corner on the cells of commit 8980477, unchanged
-since), so its offset from the amplitude is 84 to 108 mV, more than the 55 to 75 mV
-in the architecture. Uncompensated this is about 0.5 dB over the corners. The benches set vcal_cm to 0.5 V and
-vcal_ref to 0.625 V, which puts the threshold half a step above -4 dBm at tt.
-
-Comparator offset
------------------
-
-The architecture budgets 2 mV of offset sigma. The first cut has 3.5 mV at 0.25 V and 3.3 mV at 0.5 V of
-common mode (20 fixed-seed samples of the comparator alone at tt, in a scratch deck that is not
-committed, so this figure cannot be rerun from the repository). A regression over the samples shows
-that the comparator moves about 2.1 mV for each mV of threshold shift on the input pair, and the latch
-and first buffers add about 1.8 mV of their own. A 16u/1u input pair gives 2.8 and 2.5 mV but doubles
-the kick on the hold nodes. A larger pair with larger filter capacitors, or a preamplifier, is the next
-step. The row ``calibrated_power_mismatch`` (20 samples of the search, below) judges the result.
-
-Mismatch samples
-----------------
-
-The ``calib`` bench runs the search on ``harko_analog``, the core without its divider, because the
-divider holds half of the core's transistors and plays no part until the search is over. Its control
-script takes the logic's decisions in the logic's order: trial codes 1000, then one bit lower each time,
-keeping a bit while the comparator reads 0. Each decision is a transient of its own from the operating
-point at the trial code, with the comparator strobed at 100 ns. At 90 ns the detector is within 0.5 mV of
-its level at 290 ns (1.5 mV at 60 ns), against 27 mV between codes 5 and 6 (codes 4, 5, 6 and 8 in a copy
-of calib sample 1 at tt, run by hand with 300 ns transients). The other corners were not checked this
-way. The detector rows put the upward settling to 3 mV at 52 to 61 ns over the corners. A last 40 ns transient at the
-chosen code gives the power. Every run keeps its mismatch sample through these transients.
-
-Because every decision starts afresh, the bench does not see a detector that has not settled from the
-previous code. That case is held by the detector rows (``detector_settle_down`` and
-``detector_settle_up``) at every corner, and the channel bench runs the whole sequence with the logic in
-d_cosim at every corner, without mismatch.
-
-The earlier bench ran the whole sequence with the logic in d_cosim. It took 14 to 16 minutes a sample
-on the design machine (commit f3fbe38) and more than 30 minutes on the CI machine, where each of its 20
-samples timed out. The search bench takes 30 to 33 s a sample on the design machine (run of commit
-3dc84af). It reads the comparator 4 ns after the strobe, and a missing measure or an output more than
-10 % of the supply away from both rails fails the run.
-
-The project row ``calibrated_power_mismatch_fast`` runs the same 20 samples at the fast corner, where
-the code step near -4 dBm is coarsest. In the run of commit 3dc84af the search chose code 3 or 4 there
-and gave -5.28 to -2.94 dBm, inside the limits but within 0.22 dB of the lower one, so quantisation
-still takes most of the budget. At tt all 20 samples chose code 5 (-4.21 to -4.01 dBm).
+The architecture now addresses the step with ``casc_bias``, which sets the high level of the
+cascode gates from the cascode's own threshold, so that -4 dBm lands near codes 6 to 8 at every
+corner with steps of at most 1.4 dB. Its figures are in its own bench and rows.

@@ -7,6 +7,7 @@ import numpy as np
 
 CARRIER_HZ = 922e6
 SAMPLES_PER_PERIOD = 64
+HARMONICS = 5   # fitted with the fundamental, so that the stage's harmonics do not leak into it
 
 
 class MeasureError(Exception):
@@ -47,16 +48,35 @@ def _uniform(t, v, t0, periods, freq):
     return grid, np.interp(grid, t, v)
 
 
-def carrier_amplitude(t, v, t0, t1, freq=CARRIER_HZ):
-    """Amplitude of the fundamental at freq over the whole periods that fit in [t0, t1]."""
+def carrier_amplitude(t, v, t0, t1, freq=CARRIER_HZ, harmonics=HARMONICS):
+    """Amplitude of the fundamental at freq over the whole periods that fit in [t0, t1].
+
+    The offset, the fundamental and its harmonics are fitted by least squares at the simulator's own
+    sample times, each weighted by the time it stands for. Interpolating onto a uniform grid instead
+    reads a sine sampled every 100 ps about 0.24 dB low.
+    """
     t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
     _window(t, t0, t1)
     periods = int(math.floor((t1 - t0) * freq + 1e-9))
     if periods < 1:
         raise MeasureError("window shorter than one carrier period")
-    grid, samples = _uniform(t, np.asarray(v, dtype=float), t0, periods, freq)
-    phasor = np.exp(-2j * math.pi * freq * grid)
-    return float(2.0 * abs(np.mean(samples * phasor)))
+    stop = t0 + periods / freq
+    inside = (t > t0) & (t < stop)
+    times = np.concatenate(([t0], t[inside], [stop]))
+    values = np.concatenate(([np.interp(t0, t, v)], v[inside], [np.interp(stop, t, v)]))
+    unknowns = 1 + 2 * harmonics
+    if len(times) < 2 * unknowns:
+        raise MeasureError(f"{len(times)} samples in the window, too few to fit {harmonics} harmonics")
+    steps = np.diff(times)
+    weights = np.sqrt(np.concatenate(([steps[0]], steps[:-1] + steps[1:], [steps[-1]])) / 2.0)
+    phase = 2.0 * math.pi * freq * (times - t0)
+    columns = [np.ones_like(times)]
+    for order in range(1, harmonics + 1):
+        columns += [np.cos(order * phase), np.sin(order * phase)]
+    basis = np.stack(columns, axis=1)
+    solution, *_ = np.linalg.lstsq(basis * weights[:, None], values * weights, rcond=None)
+    return float(math.hypot(solution[1], solution[2]))
 
 
 def dbm(amplitude, r=50.0):

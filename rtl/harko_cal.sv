@@ -11,21 +11,20 @@ module harko_cal (
     output logic [3:0] code,
     output logic       cal_on,
     output logic       div_run,
-    output logic       comp_gate,  // enables comp_clk for the next falling edge
+    output logic       comp_clk,   // comparator clock, high while it evaluates
     output logic       bias_on,
     output logic       ready
 );
 
     // STATES
-    // The trials of bits 2 and 1 get an extra settle cycle because the detector's hold
-    // capacitor discharges slowly after a downward step of the code.
+    // The trial of bit 2 gets an extra settle cycle because the detector's hold capacitor
+    // discharges slowly after the largest downward step of the code (1000 to 0100).
     typedef enum logic [3:0] {
         IDLE,
         SETTLE3,
         COMPARE3,
         SETTLE2,
         COMPARE2,
-        SETTLE1,
         COMPARE1,
         COMPARE0,
         HOLD1,
@@ -34,6 +33,7 @@ module harko_cal (
     } phase_t;
 
     phase_t phase;
+    logic   comp_gate;   // enables comp_clk for the next low half of the reference
 
     // ENABLE SYNCHRONISER, ON THE FREE-RUNNING CLOCK
     logic en_meta, en_sync;
@@ -59,9 +59,16 @@ module harko_cal (
         .gclk  (gclk)
     );
 
+    // COMPARATOR CLOCK
+    harko_cal_comp_clock comp_clock (
+        .clk   (clk),
+        .enable(comp_gate),
+        .comp_clk
+    );
+
     // SEQUENCE AND SEARCH
-    // Every output comes straight from a flip-flop, because comp_gate gates a clock and
-    // the others switch the analog blocks.
+    // Every output but comp_clk comes straight from a flip-flop, because comp_gate gates a
+    // clock and the others switch the analog blocks.
     always_ff @(posedge gclk or negedge rst_n) begin
         if (!rst_n) begin
             phase     <= IDLE;
@@ -110,19 +117,13 @@ module harko_cal (
                     phase     <= COMPARE2;
                 end
 
+                // bits 1 and 0 follow without a settle cycle, comp_gate stays high
                 COMPARE2: begin
-                    code[2]   <= ~comp;
-                    code[1]   <= 1'b1;
-                    comp_gate <= 1'b0;
-                    phase     <= SETTLE1;
+                    code[2] <= ~comp;
+                    code[1] <= 1'b1;
+                    phase   <= COMPARE1;
                 end
 
-                SETTLE1: begin
-                    comp_gate <= 1'b1;
-                    phase     <= COMPARE1;
-                end
-
-                // bit 0 follows without a settle cycle, comp_gate stays high
                 COMPARE1: begin
                     code[1] <= ~comp;
                     code[0] <= 1'b1;
@@ -179,6 +180,26 @@ module harko_cal_clock_gate (
     end
 
     assign gclk = clk & enable_latched;
+`endif
+
+endmodule
+
+// The comparator evaluates while the reference is low. Synthesis takes the kit's NOR gate with one
+// inverted input, so that the flow times the comparator clock as a gated clock of harko_cal.
+module harko_cal_comp_clock (
+    input  logic clk,
+    input  logic enable,
+    output logic comp_clk
+);
+
+`ifdef SYNTHESIS
+    sg13g2_nor2b_1 gate (
+        .Y  (comp_clk),
+        .A  (clk),
+        .B_N(enable)
+    );
+`else
+    assign comp_clk = ~clk & enable;
 `endif
 
 endmodule

@@ -100,3 +100,24 @@ def test_emit_refuses_a_missing_figure(capsys):
         measure.emit("pout_dbm", float("nan"))
     with pytest.raises(measure.MeasureError):
         measure.emit("pout_dbm", None)
+
+
+def test_carrier_power_at_100ps_steps():
+    # a 0.2 V sine sampled where a trapezoidal run at 100 ps puts its points: -3.98 dBm
+    t = np.arange(0.0, 60e-9, 100e-12)
+    v = 0.2 * np.sin(2 * math.pi * FREQ * t + 0.3)
+    amplitude = measure.carrier_amplitude(t, v, 10e-9, 55e-9)
+    assert measure.dbm(amplitude) == pytest.approx(-3.98, abs=0.02)
+
+
+def test_carrier_power_ignores_harmonics_and_offset():
+    t = np.sort(np.concatenate((np.arange(0.0, 40e-9, 97e-12), np.arange(1e-12, 40e-9, 331e-12))))
+    v = 0.6 + 0.25 * np.cos(2 * math.pi * FREQ * t) + 0.05 * np.sin(2 * 2 * math.pi * FREQ * t) \
+        + 0.03 * np.cos(3 * 2 * math.pi * FREQ * t + 1.0)
+    assert measure.carrier_amplitude(t, v, 5e-9, 35e-9) == pytest.approx(0.25, rel=1e-3)
+
+
+def test_carrier_power_refuses_a_sparse_window():
+    t = np.arange(0.0, 20e-9, 0.5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.carrier_amplitude(t, np.sin(2 * math.pi * FREQ * t), 2e-9, 8e-9)

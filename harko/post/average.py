@@ -11,8 +11,8 @@ SETTLED_FROM = 40e-9   # settled part of a pulse, from its rising edge
 SETTLED_TO = 10e-9
 
 
-def body():
-    plot = load("average.raw")
+def figures(plot):
+    result = {}
     t = plot["time"]
     vdd = float(np.max(plot["v(en)"]))
     t_ready = crossing(t, plot["v(ready)"], vdd / 2, "rise")
@@ -24,14 +24,20 @@ def body():
     stop = start + SLOTS * (slots[1][0] - slots[0][0])
     supply = -(measure.mean_power(t, np.full_like(t, vdd), plot["i(vdd)"], start, stop)
                + measure.mean_power(t, np.full_like(t, vdd), plot["i(vpa)"], start, stop))
-    measure.emit("psup_mw", supply * 1e3)
+    result["psup_mw"] = supply * 1e3
 
     rise, fall = slots[0]
     centres, amplitudes = measure.envelope(t, plot["v(rf_out)"])
     final = measure.carrier_amplitude(t, plot["v(rf_out)"], rise + SETTLED_FROM, fall - SETTLED_TO)
     settle = measure.settle_time(centres, amplitudes, rise, final, 1.0, until=fall - SETTLED_TO)
-    measure.emit("t_settle_first_ns", settle * 1e9)
-    measure.emit("pfirst_dbm", measure.dbm(final))
+    result["t_settle_first_ns"] = settle * 1e9
+    result["pfirst_dbm"] = measure.dbm(final)
+    return result
+
+
+def body():
+    for name, value in figures(load("average.raw")).items():
+        measure.emit(name, value)
 
 
 if __name__ == "__main__":

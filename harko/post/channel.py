@@ -1,5 +1,7 @@
 """Figures of the channel bench: bit errors, enable to first pulse, calibrated power."""
 
+import sys
+
 import numpy as np
 
 from harko import measure
@@ -11,10 +13,10 @@ SLOTS = 4               # bit periods judged after calibration
 DECISION_DBM = -10.0    # a slot is a '1' above this power, halfway in dB from the target to nothing
 SETTLED_FROM = 40e-9    # settled part of a pulse, from its rising edge
 SETTLED_TO = 10e-9      # and before its falling edge
+TRIAL_WINDOW = 40e-9    # settled end of the last trial, before ready rises
 
 
-def body():
-    plot = load("channel.raw")
+def figures(plot):
     t = plot["time"]
     vdd = float(np.max(plot["v(en)"]))
     t_en = crossing(t, plot["v(en)"], vdd / 2, "rise")
@@ -35,12 +37,39 @@ def body():
             if first_settle is None:
                 first_settle = rise + measure.settle_time(centres, amplitudes, rise, amplitude, 1.0, until=fall - SETTLED_TO)
 
-    measure.emit("bit_errors", errors)
     if not powers:
         raise measure.MeasureError("no '1' was sent after calibration")
-    measure.emit("pcal_dbm", measure.dbm(float(np.mean(powers))))
-    measure.emit("t_first_ns", (first_settle - t_en) * 1e9)
-    measure.emit("code", code_at(plot, t_ready + 5e-9, vdd))
+    result = {
+        "bit_errors": errors,
+        "pcal_dbm": measure.dbm(float(np.mean(powers))),
+        "t_first_ns": (first_settle - t_en) * 1e9,
+        "code": code_at(plot, t_ready + 5e-9, vdd),
+    }
+    result.update(last_trial(plot, t_ready, vdd, result["code"], result["pcal_dbm"]))
+    return result
+
+
+def last_trial(plot, t_ready, vdd, final_code, pcal_dbm):
+    """Continuous-wave power of the last trial, and the pulses' power against it at the same code.
+
+    The stage runs continuously through the last trial, which ends where ready rises. Its code is
+    the final one when bit 0 is kept, and only then are the two powers compared.
+    """
+    t = plot["time"]
+    code = code_at(plot, t_ready - TRIAL_WINDOW / 2, vdd)
+    amplitude = measure.carrier_amplitude(t, plot["v(rf_out)"], t_ready - TRIAL_WINDOW, t_ready - 2e-9)
+    result = {"trial_code": code, "trial_dbm": measure.dbm(amplitude)}
+    if code == final_code:
+        result["pulse_vs_cw_db"] = pcal_dbm - result["trial_dbm"]
+    else:
+        print(f"post: final code {final_code} differs from the last trial {code}, "
+              "so pulse_vs_cw_db is not measured in this run", file=sys.stderr)
+    return result
+
+
+def body():
+    for name, value in figures(load("channel.raw")).items():
+        measure.emit(name, value)
 
 
 if __name__ == "__main__":

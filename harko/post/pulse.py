@@ -18,8 +18,8 @@ def supply_power(plot, vdd):
     return -(plot["i(vdd)"] + plot["i(vpa)"]) * vdd
 
 
-def body():
-    plot = load("pulse.raw")
+def figures(plot):
+    result = {}
     t = plot["time"]
     vdd = float(np.max(plot["v(bias_on)"]))
     pulses = bit_slots(t, plot["v(xcore.xanalog.on)"], vdd / 2)
@@ -29,22 +29,28 @@ def body():
 
     centres, amplitudes = measure.envelope(t, plot["v(rf_out)"])
     final = measure.carrier_amplitude(t, plot["v(rf_out)"], rise + SETTLED_FROM, fall - SETTLED_TO)
-    measure.emit("t_settle_ns", measure.settle_time(centres, amplitudes, rise, final, 1.0, until=fall - SETTLED_TO) * 1e9)
-    measure.emit("rise_ns", measure.rise_time(centres, amplitudes, rise - 5e-9, fall - SETTLED_TO) * 1e9)
-    measure.emit("pulse_dbm", measure.dbm(final))
+    result["t_settle_ns"] = measure.settle_time(centres, amplitudes, rise, final, 1.0, until=fall - SETTLED_TO) * 1e9
+    result["rise_ns"] = measure.rise_time(centres, amplitudes, rise - 5e-9, fall - SETTLED_TO) * 1e9
+    result["pulse_dbm"] = measure.dbm(final)
 
     # the input carries the coupled carrier, so its level is a mean over whole periods
     held_from = rise - HELD_PERIODS / measure.CARRIER_HZ
     input_level = measure.integrate(t, plot["v(xcore.xanalog.xdriver.in)"], held_from, rise) / (rise - held_from)
     held_level = measure.integrate(t, plot["v(xcore.xanalog.xdriver.rep)"], held_from, rise) / (rise - held_from)
-    measure.emit("hold_error_mv", abs(input_level - held_level) * 1e3)
+    result["hold_error_mv"] = abs(input_level - held_level) * 1e3
 
     power = supply_power(plot, vdd)
     idle_from = fall + IDLE_AFTER
     idle = measure.integrate(t, power, idle_from, t[-1]) / (t[-1] - idle_from)
-    measure.emit("idle_uw", idle * 1e6)
+    result["idle_uw"] = idle * 1e6
     spent = measure.energy(t, power, rise, fall + TAIL) - idle * (fall + TAIL - rise)
-    measure.emit("energy_pj", spent * 1e12)
+    result["energy_pj"] = spent * 1e12
+    return result
+
+
+def body():
+    for name, value in figures(load("pulse.raw")).items():
+        measure.emit(name, value)
 
 
 if __name__ == "__main__":

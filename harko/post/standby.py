@@ -9,8 +9,8 @@ from harko.post.slots import crossings
 PERIODS = 3   # whole reference periods averaged, after the start-up has settled
 
 
-def body():
-    plot = load("standby.raw")
+def figures(plot):
+    result = {}
     t = plot["time"]
     vdd = float(np.max(plot["v(ref_clk)"]))
     edges = crossings(t, plot["v(ref_clk)"], vdd / 2, "rise")
@@ -24,9 +24,15 @@ def body():
 
     core = current("i(vdd)") + current("i(vpa)")
     logic = current("i(vlogic)")
-    measure.emit("core_ua", core * 1e6)
-    measure.emit("logic_ua", logic * 1e6)
-    measure.emit("ioff_ua", (core + logic) * 1e6)
+    result["core_ua"] = core * 1e6
+    result["logic_ua"] = logic * 1e6
+    result["ioff_ua"] = (core + logic) * 1e6
+    return result
+
+
+def body():
+    for name, value in figures(load("standby.raw")).items():
+        measure.emit(name, value)
 
 
 if __name__ == "__main__":

@@ -7,8 +7,8 @@ from harko.post.slots import crossing
 SETTLED = (250e-9, 300e-9)
 
 
-def body():
-    plot = load("wakeup.raw")
+def figures(plot):
+    result = {}
     t = plot["time"]
     on = plot["v(on_low)"]
     rise = crossing(t, on, 0.5 * on.max(), "rise")
@@ -18,9 +18,15 @@ def body():
         final = measure.carrier_amplitude(t, output, *SETTLED)
         centres, amplitudes = measure.envelope(t, output)
         wake = measure.settle_time(centres, amplitudes, rise, final, 1.0, until=SETTLED[1])
-        measure.emit(f"t_wake_{rail}_ns", wake * 1e9)
+        result[f"t_wake_{rail}_ns"] = wake * 1e9
         times.append(wake * 1e9)
-    measure.emit("t_wake_ns", measure.worst(times, "max"))
+    result["t_wake_ns"] = measure.worst(times, "max")
+    return result
+
+
+def body():
+    for name, value in figures(load("wakeup.raw")).items():
+        measure.emit(name, value)
 
 
 if __name__ == "__main__":

@@ -12,7 +12,7 @@ module harko_cal_tb;
     logic       bypass = 1'b0;
     logic [3:0] code_in = 4'b0000;
     logic [3:0] code;
-    logic       cal_on, div_run, comp_gate, bias_on, ready;
+    logic       cal_on, div_run, comp_clk, bias_on, ready;
 
     harko_cal dut (
         .clk      (clk),
@@ -24,7 +24,7 @@ module harko_cal_tb;
         .code     (code),
         .cal_on   (cal_on),
         .div_run  (div_run),
-        .comp_gate(comp_gate),
+        .comp_clk (comp_clk),
         .bias_on  (bias_on),
         .ready    (ready)
     );
@@ -32,24 +32,26 @@ module harko_cal_tb;
     always #(HALF_PERIOD) clk = ~clk;
 
     // COMPARATOR MODEL
-    // comp_clk = not clk and comp_gate, so a decision is made at a falling edge with
-    // comp_gate high and held until the next one.
+    // A decision is made where comp_clk rises, at a falling edge of clk, and held until the next one.
     int threshold = 0;
     int edges = 0;
     int compares = 0;
     int compare_edge[8];
     logic [3:0] compare_code[8];
 
-    always @(negedge clk) begin
-        if (comp_gate === 1'b1) begin
-            comp <= ($signed({1'b0, code}) > threshold);
-            if (compares < 8) begin
-                compare_edge[compares] = edges;
-                compare_code[compares] = code;
-            end
-            compares++;
+    always @(posedge comp_clk) begin
+        comp <= ($signed({1'b0, code}) > threshold);
+        if (compares < 8) begin
+            compare_edge[compares] = edges;
+            compare_code[compares] = code;
         end
+        compares++;
     end
+
+    // comp_clk only ever rises at a falling edge of clk
+    int stray_strobes = 0;
+
+    always @(posedge comp_clk) if (clk !== 1'b0) stray_strobes++;
 
     // CHECKS
     int passed = 0;
@@ -66,11 +68,11 @@ module harko_cal_tb;
 
     function automatic bit outputs_known();
         // reduction rather than $isunknown, which Icarus 13 gets wrong on a concatenation
-        return (^{code, cal_on, div_run, comp_gate, bias_on, ready}) !== 1'bx;
+        return (^{code, cal_on, div_run, comp_clk, bias_on, ready}) !== 1'bx;
     endfunction
 
     function automatic bit outputs_idle();
-        return {code, cal_on, div_run, comp_gate, bias_on, ready} === 9'b0;
+        return {code, cal_on, div_run, comp_clk, bias_on, ready} === 9'b0;
     endfunction
 
     // unknown outputs at any edge after reset
@@ -118,18 +120,18 @@ module harko_cal_tb;
     task automatic search(input int threshold_value, input logic [3:0] expected);
         threshold = threshold_value;
         wake(20);
-        check(run_edge == 10, $sformatf("threshold %0d: div_run at edge %0d, not 10", threshold_value, run_edge));
+        check(run_edge == 9, $sformatf("threshold %0d: div_run at edge %0d, not 9", threshold_value, run_edge));
         check(cal_on_edge == 3, $sformatf("threshold %0d: cal_on at edge %0d, not 3", threshold_value, cal_on_edge));
         check(bias_on_edge == 3, $sformatf("threshold %0d: bias_on at edge %0d, not 3", threshold_value, bias_on_edge));
         check(compares == 4, $sformatf("threshold %0d: %0d comparisons, not 4", threshold_value, compares));
-        check(compare_edge[0] == 4 && compare_edge[1] == 6 && compare_edge[2] == 8 && compare_edge[3] == 9,
-              $sformatf("threshold %0d: comparisons after edges %0d %0d %0d %0d, not 4 6 8 9", threshold_value,
+        check(compare_edge[0] == 4 && compare_edge[1] == 6 && compare_edge[2] == 7 && compare_edge[3] == 8,
+              $sformatf("threshold %0d: comparisons after edges %0d %0d %0d %0d, not 4 6 7 8", threshold_value,
                         compare_edge[0], compare_edge[1], compare_edge[2], compare_edge[3]));
         check(compare_code[0] == 4'b1000, $sformatf("threshold %0d: first trial %b", threshold_value, compare_code[0]));
         check(code === expected, $sformatf("threshold %0d: code %b, expected %b", threshold_value, code, expected));
-        check(cal_on === 1'b0 && ready === 1'b1 && comp_gate === 1'b0 && bias_on === 1'b1,
+        check(cal_on === 1'b0 && ready === 1'b1 && dut.comp_gate === 1'b0 && bias_on === 1'b1,
               $sformatf("threshold %0d: cal_on, ready, comp_gate, bias_on at div_run are %b%b%b%b",
-                        threshold_value, cal_on, ready, comp_gate, bias_on));
+                        threshold_value, cal_on, ready, dut.comp_gate, bias_on));
 
         // code and flags hold while running
         repeat (6) @(posedge clk);
@@ -204,7 +206,7 @@ module harko_cal_tb;
         check(code === 4'b1011 && ready === 1'b1, $sformatf("bypass: code %b, ready %b", code, ready));
         repeat (4) @(posedge clk);
         #1;
-        check(cal_on === 1'b0 && comp_gate === 1'b0 && div_run === 1'b1, "bypass: holds while running");
+        check(cal_on === 1'b0 && dut.comp_gate === 1'b0 && div_run === 1'b1, "bypass: holds while running");
         sleep();
         code_in = 4'b0001;
         wake(20);
@@ -224,6 +226,7 @@ module harko_cal_tb;
         search(6, 4'd6);
 
         check(unknown_edges == 0, $sformatf("%0d edges with unknown outputs", unknown_edges));
+        check(stray_strobes == 0, $sformatf("%0d comparator strobes while clk was high", stray_strobes));
         $display("%0d passed, %0d failed", passed, failed);
         $finish(0);
     end
