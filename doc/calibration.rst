@@ -54,7 +54,9 @@ exponential law in weak inversion, so the kick reaches the comparator as a commo
 the trip no longer depends on the size of the input pair (194.3 mV with a 32u pair against 194.5 mV
 with a 16u pair at K = 4.5, detector bench at tt on the stage of commit 1405395).
 
-We measured the ratio rather than taking it from the formula. On the stage of commit 1405395, at
+We measured the ratio rather than taking it from the formula. Figures on the stage of commit
+1405395 come from the project's detector and calib decks run with plain ngspice on that commit's RF
+cells, because casc_bias was not in the tree yet. On that stage, at
 tt, the trip was 179.4 mV at K = 5.5, 194.9 mV at K = 4.5 and 214.4 mV at K = 3.4. At K = 3.4 it
 moved 2.1 mV from -40 to 85 C (215.4, 214.4 and 213.3 mV), slightly falling with temperature, so
 the final K of 3.2 is closer to the 3.7 of the formula and flatter still.
@@ -168,8 +170,8 @@ edge, 83.3 ns later.
   decided by the read leaves its preset, so the two runs disagree, and the run then fails.
 - A run stops 15 ns after the strobe when both StrongARM outputs are at the rails and the latch
   already holds their decision, because nothing can change it before the read while comp_clk stays
-  high. Any other run is simulated again up to the read. Running every decision to the read costs
-  97 s a sample at tt against 63 s.
+  high. Any other run is simulated again up to the read. On the stage of commit 1405395, running
+  every decision to the read cost 97 s a sample at tt against 63 s.
 - The detector less the replica over the 13.5 ns before each strobe is printed as that decision's
   margin (``margin_bit3_mv`` to ``margin_bit0_mv``), which is not a row.
 - A missing measure, an output more than 10 % of the supply from both rails, or two presets that
@@ -182,9 +184,13 @@ Because every decision starts afresh, this bench does not see a detector that ha
 the previous code. The detector rows and the channel bench, which runs the whole sequence with the
 logic in d_cosim, hold that case.
 
-On the stage of commit 1405395, without mismatch, the search chose code 10 at slow (-3.71 dBm,
-52 s), code 5 at tt (-3.96 dBm, 63 s) and code 3 at fast (-5.08 dBm, 63 s). The smallest margin was
-4.0 mV at slow, bit 0. The mismatch rows have not been run on the new cells.
+The slow samples were run with ``signoff sim signoff/harko.toml calib --corner slow --samples 20``
+on the stage with casc_bias. Nineteen chose code 10 or 11 and gave -3.89 to -3.20 dBm, at about 74 s
+a sample. Sample 19 failed, as it must: at bit 0 its margin was -0.49 mV and the two presets, both
+latched at the rails 15 ns after the strobe, read differently. The comparator alone shows no preset
+dependence at the 0.023 mV resolution of the offset bench (seeds 1 to 3), so this decision sat
+within a few hundredths of a millivolt of the comparator's own trip, and either code (10 or 11)
+would have been within the limits. The tt and fast samples have not been run on the new cells.
 
 Step size over corners
 ----------------------
