@@ -14,6 +14,7 @@ HARKO average supply power: bypass, code 15, 1010 at 3 Mb/s
 ven en_src 0 pwl(0 0 22n 0 23n {vdd})
 ren en_src en_in 1k
 xen_buf en en_in vbench 0 sg13g2_buf_1
+vcore_en core_en en 0   $ casc_bias starts from en itself
 xtie_rate1 rate1 vbench 0 sg13g2_tielo
 xtie_rate0 rate0 vbench 0 sg13g2_tielo
 xtie_bypass bypass vbench 0 sg13g2_tiehi

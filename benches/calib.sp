@@ -3,7 +3,8 @@ HARKO calibration search to -4 dBm and the power at the chosen code
 .include $ROOT/cells/pa_stage.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param vcal_cm=0.35 vcal_ref=0.5495
+.param ref_shift=0   $ moved only by the tie test below
+.param vcal_cm=0.35 vcal_ref={0.5495 + ref_shift}
 .include $ROOT/benches/sources.spice
 
 * TRIAL CODE
@@ -31,137 +32,282 @@ xbias_buf bias_on cal_in vbench 0 sg13g2_buf_1
 xtie_pulse pulse vbench 0 sg13g2_tielo
 
 * COMPARATOR STROBE
-* The comparator resets until 100 ns and then decides, as at a falling reference edge. The
-* logic reads comp_out at the next rising reference edge, 83.3 ns later. A run stops 15 ns
-* after the strobe when the StrongARM's outputs are at the rails and the latch already holds
-* their decision, because nothing can change it before the read while comp_clk stays high.
-* Any other run is simulated again up to the read.
-vstrobe strobe_src 0 pwl(0 0 100n 0 101n {vdd})
+* The comparator resets until 80 ns and then decides, as at a falling reference edge. The logic
+* reads comp_out at the next rising reference edge, 83.3 ns later.
+vstrobe strobe_src 0 pwl(0 0 80n 0 81n {vdd})
 rstrobe strobe_src strobe_in 50
 xstrobe_buf comp_clk strobe_in vbench 0 sg13g2_buf_1
 
 * HARKO WITHOUT ITS DIVIDER
 xanalog vdd vdd_pa 0 rf_in rf_out pulse cal_on bias_on code3 code2 code1 code0
-+ comp_clk vcal_cm vcal_ref comp_out harko_analog
++ comp_clk vcal_cm vcal_ref comp_out bias_on harko_analog
 xcomp_load comp_out_b comp_out vbench 0 sg13g2_inv_1   $ the logic's input bridge stands for one gate
 
 * LATCH PRESET
-* Each decision runs twice, with the NOR latch starting at either state. A comparator that has
-* not decided by the read leaves its preset there, so the two runs disagree.
+* A decision runs with the NOR latch starting at 0, and again starting at 1 where the preset could
+* matter (see the search). A comparator that has not decided by the read leaves its preset there,
+* so the two runs disagree.
 .param preset=0
 .ic v(xanalog.xcomparator.q)={preset*vdd} v(xanalog.xcomparator.qb)={(1 - preset)*vdd}
 
 * INTEGRATION
-* trapezoidal steps, about 30 % fewer than gear, for 20 samples
+* Trapezoidal steps of at most 70 ps. At 100 ps the detector read about 2 mV low against a 25 ps
+* run, and the two presets saw inputs up to 1 mV apart because the step sequence followed the
+* preset. At 70 ps the steps are mostly held at the limit, and the presets' inputs agreed within
+* 0.6 mV in the tt and fast samples, inside the 1 mV of the tie test below.
 .option method=trap
 
 * SEARCH
 * Each decision is a transient from the operating point at the trial code. A comparator output of
 * 1 means the detector is above the replica and the bit is cleared, as in the calibration logic.
-* The last transient runs at the chosen code and is the one written. A missing measure, an output
-* more than 10 % of the supply away from both rails, or two presets that read differently leaves
-* no raw file, so the post script fails the run. The detector less the replica over the 13.5 ns
-* before each strobe is printed as that decision's margin.
+* The detector less the replica over the 13.5 ns before each strobe is printed as that decision's
+* margin.
+*
+* A run stops 10 ns after the strobe when the StrongARM's outputs are at the rails and comp_out
+* reads the same way, because the latch then holds their decision and nothing changes it before
+* the read while comp_clk stays high. Any other run is simulated again up to the read, and fails
+* if the comparator has not decided there.
+*
+* The second preset runs when the margin is within 10 mV (six times the comparator's offset
+* sigma) or when the first run had not decided at the early stop. Outside that band a decided run
+* has already set the latch, and the preset could only tip the StrongARM at an input within its
+* own trip.
+*
+* Where the presets read differently, both presets run again with vcal_ref 1 mV above and 1 mV
+* below. If the reading then follows the input, the decision is a tie: the comparator's input at
+* the strobe lay within the 1 mV that the detector's ripple moves it with the carrier's phase. The
+* logic would read either value, so the search follows both, and the alternative's power is
+* written to calib_tie.raw. Presets that still disagree, a second tie, a missing measure or an
+* output more than 10 % of the supply from both rails leave no raw file, so the post script fails.
 .control
-save v(vdd) v(rf_out) v(comp_out) v(code3) v(code2) v(code1) v(code0) v(xanalog.sdet) v(xanalog.srep)
-let code = 0
-let bit = 8
+save v(vdd) v(rf_out) v(comp_out) v(code3) v(code2) v(code1) v(code0) v(xanalog.sdet) v(xanalog.srep) v(xanalog.xcomparator.oa) v(xanalog.xcomparator.ob)
+* Vectors made before the first run stay in the constant plot and keep their values across runs.
+* Those made after a run belong to its plot and are lost at the next one.
 let failed = 0
-while bit >= 1
-  let trial = code + bit
-  let b3 = floor(trial/8)
-  let b2 = floor(trial/4) - 2*floor(trial/8)
-  let b1 = floor(trial/2) - 2*floor(trial/4)
-  let b0 = trial - 2*floor(trial/2)
-  alterparam bit3 = $&b3
-  alterparam bit2 = $&b2
-  alterparam bit1 = $&b1
-  alterparam bit0 = $&b0
-  let reads = 0
-  let preset = 0
-  while preset < 2
-    alterparam preset = $&preset
-    reset
-    tran 100p 115n 0 100p
-    let decision = -1
-    let supply = -1
-    let detector = -1
-    let replica = -1
-    let level_a = -1
-    let level_b = -1
-    meas tran decision find v(comp_out) at=115n
-    meas tran supply find v(vdd) at=115n
-    meas tran level_a find v(xanalog.xcomparator.oa) at=115n
-    meas tran level_b find v(xanalog.xcomparator.ob) at=115n
-    meas tran detector avg v(xanalog.sdet) from=86.2n to=99.7n
-    meas tran replica avg v(xanalog.srep) from=86.2n to=99.7n
-    if supply < 0 | decision < -0.5 | level_a < -0.5 | level_b < -0.5 | detector < -0.5 | replica < -0.5
-      echo missing measure at trial $&trial, preset $&preset
-      let failed = 1
-    end
-    if preset = 0
-      let margin = 1e3*(detector - replica)
-      if bit = 8
-        echo margin_bit3_mv = $&margin
+let ties = 0
+let margin = 0
+let decided = 0
+let early = 0
+let reading = 0
+let transients = 0
+let passes = 1
+let pass = 0
+let tie_code = 0
+let tie_bit = 0
+while pass < passes
+  let code = 0
+  let bit = 8
+  if pass = 1
+    let code = tie_code
+    let bit = tie_bit
+  end
+  let written = -1
+  while bit >= 1
+    let trial = code + bit
+    let b3 = floor(trial/8)
+    let b2 = floor(trial/4) - 2*floor(trial/8)
+    let b1 = floor(trial/2) - 2*floor(trial/4)
+    let b0 = trial - 2*floor(trial/2)
+    alterparam bit3 = $&b3
+    alterparam bit2 = $&b2
+    alterparam bit1 = $&b1
+    alterparam bit0 = $&b0
+
+    * PRESETS AND TIE TEST
+    * cases 0 and 1 are the two presets, 2 and 3 with vcal_ref raised, 4 and 5 with it lowered
+    let case = 0
+    let cases = 1
+    let first = -1
+    let second = -1
+    let raised = 0
+    let lowered = 0
+    while case < cases
+      let preset = case - 2*floor(case/2)
+      let shift = 0
+      if case >= 2
+        let shift = 1e-3
       end
-      if bit = 4
-        echo margin_bit2_mv = $&margin
+      if case >= 4
+        let shift = -1e-3
       end
-      if bit = 2
-        echo margin_bit1_mv = $&margin
-      end
-      if bit = 1
-        echo margin_bit0_mv = $&margin
-      end
-    end
-    let settled = 0
-    if abs(level_a - level_b) > 0.9*supply
-      if decision < 0.1*supply & level_a > level_b
-        let settled = 1
-      end
-      if decision > 0.9*supply & level_a < level_b
-        let settled = 1
-      end
-    end
-    if settled = 0
-      echo not latched 15 ns after the strobe at trial $&trial, preset $&preset: run on to the read
+      alterparam preset = $&preset
+      alterparam ref_shift = $&shift
       reset
-      tran 100p 183.4n 0 100p
-      meas tran decision find v(comp_out) at=183.3n
-      meas tran supply find v(vdd) at=183.3n
+      tran 70p 90n 0 70p
+      let transients = transients + 1
+      let decision = -1
+      let supply = -1
+      let detector = -1
+      let replica = -1
+      let level_a = -1
+      let level_b = -1
+      meas tran decision find v(comp_out) at=89.9n
+      meas tran supply find v(vdd) at=89.9n
+      meas tran level_a find v(xanalog.xcomparator.oa) at=89.9n
+      meas tran level_b find v(xanalog.xcomparator.ob) at=89.9n
+      meas tran detector avg v(xanalog.sdet) from=66.2n to=79.7n
+      meas tran replica avg v(xanalog.srep) from=66.2n to=79.7n
+      if supply < 0 | decision < -0.5 | level_a < -0.5 | level_b < -0.5 | detector < -0.5 | replica < -0.5
+        echo missing measure at trial $&trial, case $&case
+        let failed = 1
+      end
+      if case = 0
+        let margin = 1e3*(detector - replica)
+        set trial_plot = $curplot
+      end
+      if case = 0 & pass = 0
+        if bit = 8
+          echo margin_bit3_mv = $&margin
+        end
+        if bit = 4
+          echo margin_bit2_mv = $&margin
+        end
+        if bit = 2
+          echo margin_bit1_mv = $&margin
+        end
+        if bit = 1
+          echo margin_bit0_mv = $&margin
+        end
+      end
+      if case = 0 & pass = 1
+        echo tie branch: trial $&trial margin $&margin mV
+      end
+      let decided = 0
+      if abs(level_a - level_b) > 0.9*supply
+        if decision < 0.1*supply & level_a > level_b
+          let decided = 1
+        end
+        if decision > 0.9*supply & level_a < level_b
+          let decided = 1
+        end
+      end
+      let early = decided
+      if decided = 0
+        echo not latched 10 ns after the strobe at trial $&trial, case $&case: run on to the read
+        reset
+        tran 70p 163.4n 0 70p
+        let transients = transients + 1
+        let decision = -1
+        let supply = -1
+        let level_a = -1
+        let level_b = -1
+        meas tran decision find v(comp_out) at=163.3n
+        meas tran supply find v(vdd) at=163.3n
+        meas tran level_a find v(xanalog.xcomparator.oa) at=163.3n
+        meas tran level_b find v(xanalog.xcomparator.ob) at=163.3n
+        if supply < 0 | decision < -0.5 | level_a < -0.5 | level_b < -0.5
+          echo missing measure at the read at trial $&trial, case $&case
+          let failed = 1
+        end
+        if abs(level_a - level_b) > 0.9*supply
+          if decision < 0.1*supply & level_a > level_b
+            let decided = 1
+          end
+          if decision > 0.9*supply & level_a < level_b
+            let decided = 1
+          end
+        end
+        if case = 0
+          set trial_plot = $curplot
+        end
+      end
+      if decided = 0
+        echo no decision at the read at trial $&trial, case $&case: comp_out $&decision V
+        let failed = 1
+      end
+      let reading = 0
+      if decision > supply/2
+        let reading = 1
+      end
+      if case = 0
+        let first = reading
+        if abs(margin) < 10 | early = 0
+          let cases = 2
+        end
+      end
+      if case = 1
+        let second = reading
+        if second <> first
+          let cases = 6
+        end
+      end
+      if case = 2 | case = 3
+        let raised = raised + reading
+      end
+      if case = 4 | case = 5
+        let lowered = lowered + reading
+      end
+      let case = case + 1
     end
-    if decision > 0.1*supply & decision < 0.9*supply
-      echo no decision at trial $&trial, preset $&preset: comp_out $&decision V
-      let failed = 1
+    alterparam ref_shift = 0
+
+    * TIE OR FAILURE
+    if cases = 6
+      if raised = 0 & lowered = 2
+        echo tie at trial $&trial: the presets read $&first and $&second, margin $&margin mV
+        if pass = 0 & ties = 0
+          let ties = 1
+          let passes = 2
+          let tie_bit = floor(bit/2)
+          let tie_code = code
+          if second = 0
+            let tie_code = trial
+          end
+        else
+          echo a second tie, which the search does not follow
+          let failed = 1
+        end
+      else
+        echo the presets disagree at trial $&trial and the reading does not follow 1 mV of input
+        let failed = 1
+      end
     end
-    if decision > supply/2
-      let reads = reads + 1
+    if first = 0
+      let code = trial
+      let written = trial
+      set chosen_plot = $trial_plot
     end
-    let preset = preset + 1
+    echo trial $&trial reads $&first
+    let bit = floor(bit/2)
   end
-  if reads = 1
-    echo the presets disagree at trial $&trial
-    let failed = 1
+
+  * POWER AT THE CHOSEN CODE
+  * The run of the last kept trial holds the carrier at the chosen code well before its strobe.
+  * Only a search that keeps no bit needs a run of its own.
+  if written <> code
+    let b3 = floor(code/8)
+    let b2 = floor(code/4) - 2*floor(code/8)
+    let b1 = floor(code/2) - 2*floor(code/4)
+    let b0 = code - 2*floor(code/2)
+    alterparam bit3 = $&b3
+    alterparam bit2 = $&b2
+    alterparam bit1 = $&b1
+    alterparam bit0 = $&b0
+    alterparam preset = 0
+    reset
+    tran 70p 40n 0 70p
+    let transients = transients + 1
+    set chosen_plot = $curplot
   end
-  if reads = 0
-    let code = trial
+  if pass = 0
+    echo chosen code $&code
+    set main_plot = $chosen_plot
   end
-  echo trial $&trial reads $&reads
-  let bit = floor(bit/2)
+  if pass = 1
+    echo tie code $&code
+    set tie_plot = $chosen_plot
+  end
+  let pass = pass + 1
 end
-let b3 = floor(code/8)
-let b2 = floor(code/4) - 2*floor(code/8)
-let b1 = floor(code/2) - 2*floor(code/4)
-let b0 = code - 2*floor(code/2)
-alterparam bit3 = $&b3
-alterparam bit2 = $&b2
-alterparam bit1 = $&b1
-alterparam bit0 = $&b0
-reset
-tran 100p 40n 0 100p
-echo chosen code $&code
+echo ties = $&ties
+echo transients = $&transients
 if failed = 0
+  setplot $main_plot
   write calib.raw
+  if ties = 1
+    setplot $tie_plot
+    write calib_tie.raw
+  end
 end
 .endc
 .end

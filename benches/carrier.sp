@@ -31,14 +31,18 @@ xbias_buf15 bias_on15 bias_in vbench 0 sg13g2_buf_1
 xbias_buf1 bias_on1 bias_in vbench 0 sg13g2_buf_1
 
 * CODES
-xtie15_3 code15_3 vbench 0 sg13g2_tiehi
-xtie15_2 code15_2 vbench 0 sg13g2_tiehi
-xtie15_1 code15_1 vbench 0 sg13g2_tiehi
-xtie15_0 code15_0 vbench 0 sg13g2_tiehi
-xtie1_3 code1_3 vbench 0 sg13g2_tielo
-xtie1_2 code1_2 vbench 0 sg13g2_tielo
-xtie1_1 code1_1 vbench 0 sg13g2_tielo
-xtie1_0 code1_0 vbench 0 sg13g2_tiehi
+* Each code bit leaves a kit buffer, as it leaves a flip-flop of harko_cal. A bare tie cell
+* let the NAND gates of the stage kick its output 0.19 V over vdd at a turn-on at fast.
+xtie_hi code_hi vbench 0 sg13g2_tiehi
+xtie_lo code_lo vbench 0 sg13g2_tielo
+xbuf15_3 code15_3 code_hi vbench 0 sg13g2_buf_1
+xbuf15_2 code15_2 code_hi vbench 0 sg13g2_buf_1
+xbuf15_1 code15_1 code_hi vbench 0 sg13g2_buf_1
+xbuf15_0 code15_0 code_hi vbench 0 sg13g2_buf_1
+xbuf1_3 code1_3 code_lo vbench 0 sg13g2_buf_1
+xbuf1_2 code1_2 code_lo vbench 0 sg13g2_buf_1
+xbuf1_1 code1_1 code_lo vbench 0 sg13g2_buf_1
+xbuf1_0 code1_0 code_hi vbench 0 sg13g2_buf_1
 
 * CARRIER
 vrf rf_src 0 sin(0 0.4 922meg)
@@ -71,12 +75,21 @@ cwire_rf_pad1 rf_out1 0 100f   $ estimated, bond pad and ESD stack
 cwire_rf_plate1 rf_out1 0 80f   $ estimated, C1 bottom plate to substrate
 rant1 rf_out1 0 50
 
-.tran 10p 300n 0 10p
-
-* every node is saved: the ratings walk every MOS terminal of the netlist
-
+* SAVED VECTORS AND INTEGRATION
+* The ratings read every terminal net of every MOS, whose names in an extracted cell follow the
+* layout, so the list is read from the run's own netlist. Saving everything would also keep the
+* model's internal nodes, about 4700 vectors. ngspice lower-cases this command, so the project's
+* path must be in lower case, and the run folder reaches the script on standard input.
+* The step limit, not the truncation error, set almost every step at 10 ps. At 15 ps every figure
+* stays within 2 mV or 0.01 dB of the 10 ps run, and at 20 ps the HV rating read 5 mV low.
 .control
-run
-write carrier.raw
+set nets = ( `pwd | sh -c "cd $ROOT && python3 -m harko.netlist -"` )
+if $#nets < 4
+  echo no device nets to save and so no carrier run
+else
+  save v(rf_out15) v(rf_out1) v(vdd_pa15) i(vpa15) v(vdd15) i(vdd15) $nets
+  tran 10p 300n 0 15p
+  write carrier.raw
+end
 .endc
 .end

@@ -18,6 +18,7 @@ HARKO channel: wake-up, calibration to -4 dBm, then 1010 at 3 Mb/s
 ven en_src 0 pwl(0 0 22n 0 23n {vdd})
 ren en_src en_in 1k
 xen_buf en en_in vbench 0 sg13g2_buf_1
+vcore_en core_en en 0   $ casc_bias starts from en itself
 xtie_rate1 rate1 vbench 0 sg13g2_tielo
 xtie_rate0 rate0 vbench 0 sg13g2_tielo
 
@@ -27,9 +28,11 @@ xcal ref_clk rst_n en comp_out 0 0 0 0 0 bit_clk code3 code2 code1 code0 cal_on 
 .model cosim_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/vvp/cosim_1010.vvp"] delay=10p
 
 * INTEGRATION
-* trapezoidal steps, about 30 % fewer than gear with the whole core
+* Trapezoidal steps, about 30 % fewer than gear with the whole core. While the stage is on the
+* carrier holds the step near 30 ps, so the 200 ps limit only lengthens the steps of the idle gaps.
+* The fourth bit slot after ready ends near 2.85 us, and the run stops after it.
 .option method=trap
-.tran 100p 3.1u 0 100p
+.tran 100p 2.9u 0 200p
 .save v(rf_out) v(en) v(ready) v(bit_clk) v(xcore.xanalog.on) v(cal_on) v(comp_clk) v(comp_out)
 + v(code3) v(code2) v(code1) v(code0) v(xcore.xanalog.sdet) v(xcore.xanalog.srep) i(vdd) i(vpa)
 

@@ -13,7 +13,7 @@ xrst_buf rst_n rst_in vbench 0 sg13g2_buf_1
 
 * HARKO
 xcore vdd vdd_pa 0 rf_in rf_out ref_clk data rate1 rate0 div_run cal_on bias_on
-+ code3 code2 code1 code0 comp_clk vcal_cm vcal_ref comp_out bit_clk harko_core
++ code3 code2 code1 code0 comp_clk vcal_cm vcal_ref comp_out bit_clk core_en harko_core
 
 * POWER-UP STATE
 * The comparator's NOR latch holds through reset, so with comp_clk low from the start the operating

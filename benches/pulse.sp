@@ -26,6 +26,7 @@ xtie_comp_clk comp_clk vbench 0 sg13g2_tielo
 vbias_src bias_src 0 pwl(0 0 30n 0 31n {vdd})
 rbias_src bias_src bias_in 1k
 xbias_buf bias_on bias_in vbench 0 sg13g2_buf_1
+xcore_en_buf core_en bias_in vbench 0 sg13g2_buf_1   $ casc_bias starts with the hold
 vrun_src run_src 0 pwl(0 0 1024n 0 1025n {vdd})
 rrun_src run_src run_in 1k
 xrun_buf div_run run_in vbench 0 sg13g2_buf_1

@@ -39,7 +39,7 @@ rrf rf_src rf_in 50
 
 * CORE
 xanalog vdd vdd_pa vss rf_in rf_out pulse cal_on bias_on code code code code
-+ comp_clk vcal_cm vcal_ref comp_out harko_analog
++ comp_clk vcal_cm vcal_ref comp_out bias_on harko_analog
 rant rf_out 0 50
 
 .tran 10p 200n 0 10p

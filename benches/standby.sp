@@ -12,6 +12,7 @@ HARKO standby current with enable low and the reference running
 
 * ENABLE LOW
 xtie_en en vbench 0 sg13g2_tielo
+vcore_en core_en en 0
 xtie_rate1 rate1 vbench 0 sg13g2_tielo
 xtie_rate0 rate0 vbench 0 sg13g2_tielo
 

@@ -55,7 +55,7 @@ rant_high rf_out_high 0 50
 * and the cascode bias reservoirs empty, as if the start window had been missed.
 .ic v(xdriver_low.in)=0 v(xdriver_high.in)={vdd} v(vcasc_low)=0 v(vcasc_high)=0
 
-.tran 10p 300n 0 10p
+.tran 20p 200n 0 20p
 .save v(rf_out_low) v(rf_out_high) v(on_low) v(xdriver_low.in) v(xdriver_high.in) v(vcasc_low) v(vcasc_high)
 
 .control

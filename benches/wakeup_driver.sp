@@ -25,7 +25,7 @@ rrf_low rf_src rf_in_low 50
 rrf_high rf_src rf_in_high 50
 
 * RF PATHS
-* The stage is enabled by bias_on, as in the core. Its cascode gate drivers run from vdd, the
+* The stage is enabled by on, as in the core. Its cascode gate drivers run from vdd, the
 * highest level that casc_bias gives, so this bench does not wait for the reservoir and the figure
 * is the driver's own start.
 xdriver_low rf_in_low on_low bias_on_low drv_low vdd 0 pa_driver
@@ -54,7 +54,7 @@ rant_high rf_out_high 0 50
 * in is labelled in the drawn driver, so the extracted netlist keeps its name.
 .ic v(xdriver_low.in)=0 v(xdriver_high.in)={vdd}
 
-.tran 10p 300n 0 10p
+.tran 20p 200n 0 20p
 .save v(rf_out_low) v(rf_out_high) v(on_low) v(xdriver_low.in) v(xdriver_high.in)
 
 .control

@@ -1,19 +1,19 @@
-.subckt casc_bias vcasc on bias_on vdd vss
+.subckt casc_bias vcasc on en vdd vss
 
 * ENABLE
-* run = on OR start, where start is a window of about 280 ns after bias_on rises that charges
+* run = on OR start, where start is a window of about 280 ns after en rises that charges
 * the reservoir before the first pulse of a bypass wake-up.
 Xon_inv_p on_b on vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xon_inv_n on_b on vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xbias_inv_p bias_b bias_on vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xbias_inv_n bias_b bias_on vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xdelay bias_on late vss rhigh w=0.5u l=66u   $ about 200 kohm at tt, 130 to 290 kohm over the corners
+Xen_inv_p en_b en vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xen_inv_n en_b en vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xdelay en late vss rhigh w=0.5u l=66u   $ about 200 kohm at tt, 130 to 290 kohm over the corners
 Xdelay_cap late vss cap_cmim w=36u l=36u   $ 2.0 pF, window of 180 to 400 ns
 Xlate_inv_p late_b late vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xlate_inv_n late_b late vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xstart_p1 start_b bias_on vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xstart_p1 start_b en vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xstart_p2 start_b late_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xstart_n1 start_b bias_on start_mid vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xstart_n1 start_b en start_mid vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xstart_n2 start_mid late_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xrun_p1 run start_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xrun_p2 run on_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -25,22 +25,22 @@ Xrun_inv_n run_b run vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68
 * REFERENCE CURRENT
 * I = Vgs(M1)/R. At about 4.5 uA in 2u/2u the threshold's fall with temperature and process
 * tracks the rppd corners, so the current moves by +1 % at slow and -7 % at fast against tt. It
-* runs whenever bias_on is high, because a Vgs/R loop restarted at each pulse takes 30 to 40 ns.
+* runs whenever en is high, because a Vgs/R loop restarted at each pulse takes 30 to 40 ns.
 Xref_p1 pref pref vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xref_p2 y pref vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xref_m2 pref y x vss sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u   $ wide, so y stays 0.13 V under vdd at the slow corner
 Xref_m1 y x vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xref_r x vss vss rppd w=0.5u l=150u   $ about 85 kohm
-Xref_off_p pref bias_on vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xref_off_n y bias_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xref_off_p pref en vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xref_off_n y en_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * START-UP
 * The loop also rests with no current. Then x is low, su rises and pref is pulled down slowly.
-Xsu_load su bias_b vdd vdd sg13_lv_pmos w=0.15u l=16u as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ tens of nA
+Xsu_load su en_b vdd vdd sg13_lv_pmos w=0.15u l=16u as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ tens of nA
 Xsu_sense su x vss vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u   $ wide, so it wins against the load even at the slow corner
-Xsu_off su bias_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xsu_off su en_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Xsu_pull pref su vss vss sg13_lv_nmos w=0.15u l=6u as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ about 1 uA: much less than Xref_p1 gives, or pref and x latch together
-Xkick bias_b pref cap_cmim w=10u l=10u   $ 0.15 pF, pulls pref down as bias_on rises, for a start within 30 ns
+Xkick en_b pref cap_cmim w=10u l=10u   $ 0.15 pF, pulls pref down as en rises, for a start within 30 ns
 
 * GATED MIRRORS
 * Switched at their drains, so that a pulse start does not kick pref. Source switching moved the

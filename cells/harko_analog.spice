@@ -1,5 +1,5 @@
 .subckt harko_analog vdd vdd_pa vss rf_in rf_out pulse cal_on bias_on code3 code2 code1 code0
-+ comp_clk vcal_cm vcal_ref comp_out
++ comp_clk vcal_cm vcal_ref comp_out en
 
 * STAGE ENABLE
 * on = pulse OR cal_on
@@ -13,11 +13,10 @@ cwire_on on vss 15f   $ estimated wire, driver and stage enables
 
 * RF PATH
 xdriver rf_in on bias_on drv vdd vss pa_driver
-* The stage's enable port takes bias_on, so the cascode gates sit at vcasc for the whole wake-up
-* and only the driver is pulsed. Switching them at each pulse would take about 1.3 pC from the
-* reservoir at every pulse start, which the bias cannot restore to 0.5 % within 20 ns.
+* The stage's enable port takes on, so each pulse switches the cascode gates between 0 and vcasc.
+* casc_bias restores vcasc from its hold node after the 1.3 pC that every pulse start takes.
 xstage drain drv on code3 code2 code1 code0 vcasc vdd vss pa_stage
-xcasc_bias vcasc on bias_on vdd vss casc_bias
+xcasc_bias vcasc on en vdd vss casc_bias
 xinductor vdd_pa drain pa_inductor
 xmatch drain rf_out vss pa_match
 cwire_drain drain vss 20f   $ estimated wire, array drain to the pad

@@ -163,20 +163,21 @@ Search under mismatch
 The ``calib`` bench runs the search on ``harko_analog``, the core without its divider, taking the
 logic's decisions in the logic's order: trial 1000, then one bit lower each time, keeping a bit
 while the comparator reads 0. Each decision is a transient from the operating point at the trial
-code, with the comparator strobed at 100 ns. The logic reads comp_out at the next rising reference
+code, with the comparator strobed at 80 ns. The logic reads comp_out at the next rising reference
 edge, 83.3 ns later.
 
-- Every decision runs twice, with the NOR latch preset to 0 and to 1. A comparator that has not
-  decided by the read leaves its preset, so the two runs disagree, and the run then fails.
-- A run stops 15 ns after the strobe when both StrongARM outputs are at the rails and the latch
-  already holds their decision, because nothing can change it before the read while comp_clk stays
-  high. Any other run is simulated again up to the read. On the stage of commit 1405395, running
-  every decision to the read cost 97 s a sample at tt against 63 s.
+- The first run of a decision starts with the NOR latch at 0. It stops 10 ns after the strobe when
+  both StrongARM outputs are at the rails and comp_out reads the same way, because the latch then
+  holds their decision and nothing can change it before the read while comp_clk stays high. Any
+  other run is simulated again up to the read, and a comparator that has not decided there fails
+  the sample.
+- The decision runs again with the latch preset to 1 when the margin is within 10 mV or when the
+  first run had not decided at the early stop. Where the presets read differently, the tie test below decides.
 - The detector less the replica over the 13.5 ns before each strobe is printed as that decision's
-  margin (``margin_bit3_mv`` to ``margin_bit0_mv``), which is not a row.
-- A missing measure, an output more than 10 % of the supply from both rails, or two presets that
-  disagree leave no raw file, so the post script fails.
-- A last 40 ns transient at the chosen code gives the power.
+  margin (``margin_bit3_mv`` to ``margin_bit0_mv``), which is not a row. ``transients`` counts the
+  runs of a sample.
+- The power is fitted from 25 to 40 ns of the first run of the last kept trial, which is at the
+  chosen code and well before its strobe. A search that keeps no bit gets a 40 ns run of its own.
 
 Mismatch samples run at tt (``calibrated_power_mismatch``), at fast
 (``calibrated_power_mismatch_fast``) and at slow (``calibrated_power_mismatch_slow``), 20 each.
@@ -184,13 +185,197 @@ Because every decision starts afresh, this bench does not see a detector that ha
 the previous code. The detector rows and the channel bench, which runs the whole sequence with the
 logic in d_cosim, hold that case.
 
-The slow samples were run with ``signoff sim signoff/harko.toml calib --corner slow --samples 20``
-on the stage with casc_bias. Nineteen chose code 10 or 11 and gave -3.89 to -3.20 dBm, at about 74 s
-a sample. Sample 19 failed, as it must: at bit 0 its margin was -0.49 mV and the two presets, both
-latched at the rails 15 ns after the strobe, read differently. The comparator alone shows no preset
-dependence at the 0.023 mV resolution of the offset bench (seeds 1 to 3), so this decision sat
-within a few hundredths of a millivolt of the comparator's own trip, and either code (10 or 11)
-would have been within the limits. The tt and fast samples have not been run on the new cells.
+.. list-table:: Search under mismatch, 20 samples, extracted stage and driver
+   :header-rows: 1
+
+   * - Corner
+     - Power (dBm)
+     - Codes
+     - Ties
+     - Transients a sample
+     - Run
+   * - tt
+     - -4.23 to -3.31
+     - 8 to 10
+     - 0
+     - 5 or 6
+     - ``signoff sim signoff/harko.toml calib --corner tt --samples 20``
+   * - fast
+     - -4.82 to -3.32
+     - 5 and 6
+     - 0
+     - 4 or 5
+     - ``signoff sim signoff/harko.toml calib --corner fast --samples 20``
+   * - slow
+     - not run
+     -
+     -
+     -
+     - the extracted driver does not switch at slow
+
+Both runs used the cells of this tree while the driver's layout and ``casc_bias`` were being
+changed: the fast run had the redrawn driver, and the tt run also had ``casc_bias`` started from en,
+which moved the chosen codes at tt from 5 and 6 to 8 to 10. The 20 slow samples have not been run
+with this bench.
+
+Ties
+~~~~
+
+The logic reads comp_out once. When the comparator's input at the strobe lies within its noise,
+either value can come out, and either is a valid step of the search, so long as the power it ends
+at is within the limits. A disagreement of the presets can therefore mean two different things:
+
+- The comparator regenerated in both runs but the input was so close to its trip that the tiny
+  coupling of the latch's state, or the simulator's own rounding, tipped it. That is a tie.
+- The latch or the comparator depends on its preset at an input that should be decided, as the
+  first cut's NOR latch did when it loaded oa and ob directly. That is a design fault.
+
+The bench tells them apart by moving the input. Both presets run again with vcal_ref 1 mV above and
+1 mV below its value, which moves the replica by about as much. If both presets then read 0 with
+vcal_ref raised and 1 with it lowered, the decision follows the input and the disagreement was a
+tie. We take 1 mV because the detector's ripple, up to 2 mV peak to peak by ``detector_ripple``,
+moves the comparator's input by up to 1 mV with the carrier's phase at the strobe. The reference
+clock is not locked to the carrier, so that phase differs from one calibration to the next, and an
+input within 1 mV of the trip is decided by it. Any other pattern still fails the sample.
+
+At a tie the logic would read either value, so the bench follows both. The search goes on with the
+first preset's reading, and the other reading is searched to its end afterwards. Its power is
+written to ``calib_tie.raw``, and ``pcal_dbm`` is the outcome farther from -4 dBm, so the row holds
+both. The bench prints ``ties``, and a second tie in one sample, which the bench does not follow,
+fails it. A tie moves the search to one of two adjacent codes, so it costs at most one step of
+quantisation, which the budget already holds.
+
+The margin printed by the bench does not include the comparator's own offset (1.61 mV sigma), so a
+tie can come at any margin within a few millivolts. That is why the second preset runs up to
+10 mV, six times the offset sigma. Beyond it a run that has set the latch at the early stop cannot
+be tipped by its preset.
+
+Failures met
+~~~~~~~~~~~~
+
+- Slow sample 19 (``signoff sim signoff/harko.toml calib --corner slow --samples 20`` on the
+  schematic cells, before these changes) failed at bit 0 with a margin of -0.49 mV. Both presets had
+  latched at the rails 15 ns after the strobe and read differently. The comparator alone shows no
+  preset dependence at the 0.023 mV resolution of the offset bench (seeds 1 to 3), so the input sat
+  within a few hundredths of a millivolt of the trip, and either code (10 or 11) was within the
+  limits. The bench now tests such a disagreement and follows it as a tie. On the schematic cells
+  of this tree the sample no longer comes near a tie. Run alone (seed 19, slow, schematic stage and
+  driver) its bit 0 (trial 1011) has a margin of 1.36 mV with the first
+  bench and 3.29 mV with the new one, both presets read 1 in each, and both end at code 10 (-3.73 dBm
+  with the new bench, CPU 167 s against 88 s). The tie path itself was walked with a copy of the deck that inverts the
+  second preset's reading at trial 0111 of tt sample 1 and moves vcal_ref by 30 mV in the tie test.
+  It followed both codes (6 and 7) and reported the one farther from -4 dBm.
+- Fast sample 20 left no raw file in the sign-off run of commit 9e7c038. Run again alone with the
+  bench of that commit (seed 20, fast, the extracted cells of this tree before the driver was
+  redrawn), it failed at bit 1 (trial 0110) with a margin of -0.87 mV. Both presets were at the
+  rails 15 ns after the strobe (oa at 1.309 V and ob at 0.06 mV in one run, the reverse in the
+  other) and read differently, so the early stop was not the cause: nothing could change either
+  reading before the read. The two runs had not even seen the same input. With steps of at most
+  100 ps the step sequence followed the preset, and the detector's average before the strobe
+  differed by 0.09 mV between the two runs here, and by up to 1.0 mV between the presets of tt
+  sample 1. The bench now steps at most 70 ps and tests such a disagreement as a tie. On the same
+  cells the sample now gives -2.63 mV at bit 1, where both presets read 0, and ends at code 6
+  (-3.33 dBm).
+
+Run time and accuracy
+~~~~~~~~~~~~~~~~~~~~~
+
+A sample took about 74 s on the design machine, nine transients of 115 ns and 40 ns. The 60 samples
+of the three rows were 74 CPU-minutes of the sign-off. We cut it as follows:
+
+- The strobe moved from 100 to 80 ns, the limit of ``detector_settle_up``. From the operating point
+  the detector rises monotonically, and at 80 ns it is about 1.4 mV short of its level after 120 ns.
+- The early stop moved from 15 to 10 ns after the strobe. The comparator decides within 5.2 ns at
+  1 mV at every corner (``comparator_decision``).
+- The second preset runs only where it could change the reading (see Ties), and the power comes from
+  a trial's own run instead of a last transient. A sample without a tie is now four to six
+  transients of 90 ns.
+- Steps are at most 70 ps instead of 100 ps. This costs about 25 % more steps a nanosecond and
+  removes an error of the detector's reading larger than the one that the earlier strobe adds.
+
+The table gives the margin at the last decision of tt sample 1 (trial 0111), each figure from one
+transient from the operating point. These transients, and the single samples below, were run with
+ngspice on the models, seed and cells that ``signoff sim signoff/harko.toml calib --corner tt
+--samples 2`` wrote before the driver was redrawn, with the corner and seed changed where named.
+
+.. list-table:: Margin at trial 0111, tt sample 1
+   :header-rows: 1
+
+   * - Largest step
+     - At 80 ns (mV)
+     - At 100 ns (mV)
+     - Presets apart at 100 ns (mV)
+   * - 100 ps
+     - 11.47
+     - 11.98
+     - 0.58
+   * - 70 ps
+     - 13.58
+     - 14.59
+     - 0
+   * - 50 ps
+     - 13.21
+     - 14.27
+     - 0
+   * - 25 ps
+     - 12.84
+     - 13.86
+     - not run
+
+A 400 ns run at 50 ps settles to 14.4 to 14.8 mV from 120 ns on. The first bench (100 ps, strobe at
+100 ns) read about 2.6 mV below that, and the new one (70 ps, 80 ns) reads about 1 mV below it.
+Both errors make the detector look low, which keeps bits, but 1 mV at the detector is about
+0.06 dB of carrier. Over the 39 decisions of the tt and fast runs that ran both presets, their
+inputs were at most 0.56 mV apart at 70 ps (0.03 mV at tt).
+
+The two benches on the same cells, run one after the other on a shared machine, where the first bench needed 284
+to 344 s of CPU a sample against the 74 s of the design machine:
+
+.. list-table:: First bench against the new one
+   :header-rows: 1
+
+   * - Sample
+     - Bench
+     - Margins, bits 3 to 0 (mV)
+     - Code
+     - Power (dBm)
+     - Transients
+     - CPU (s)
+   * - tt 1
+     - first
+     - 38.54, -59.99, -11.43, 11.98
+     - 6
+     - -3.87
+     - 9
+     - 284
+   * - tt 1
+     - new
+     - 37.92, -60.70, -10.91, 13.57
+     - 6
+     - -3.85
+     - 4
+     - 139
+   * - fast 20
+     - first
+     - 51.53, -51.76, -0.87, -25.99
+     - failed at bit 1
+     - none
+     - 9
+     - 344
+   * - fast 20
+     - new
+     - 48.48, -53.13, -2.63, 23.32
+     - 6
+     - -3.33
+     - 5
+     - 184
+
+The first bench's bit 0 of fast sample 20 was trial 0101, after bit 1 was dropped. The tt decisions
+are the same, and the margins moved by the 2 mV of the step and the shorter settling. A sample now
+costs about half the CPU time, so the three rows should take about 37 CPU-minutes where they took 74.
+What is left is four to six transients of 90 ns on the extracted stage. Bits 3 and 2 are usually
+decided 40 mV or more from the trip, so a shorter settling for them would save about a fifth more.
+That has not been tried.
 
 Step size over corners
 ----------------------

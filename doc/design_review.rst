@@ -1,15 +1,177 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reviewers who had no part in it and who read only the
-specification and the plan. They worked concrete cases through it and reported the faults that they could
-show. A second reading of the plan added four cases (R1 to R4). This table keeps each finding with its
-failing case, its severity, the fix now in the design, and the bench or row that covers it. Rows named
-here are in ``signoff/harko.limits.toml`` or in the project's own part of ``signoff/harko.toml``.
+The first cut, the whole channel in first-cut transistors, was read as a design review. Three
+reviewers read its netlists, benches, measurement code and documents, each looking for one kind of
+fault, and a fourth read the specification and the changed architecture alone (casc_bias, the
+replica's current density, the budgets). This page keeps each case of the design review of the first
+cut with the fix made here and what covers it. "open" means that the fix is not in the repository
+yet, and the pending item in ``signoff/pending`` is named. Rows are in ``signoff/harko.limits.toml``
+or in the project's part of ``signoff/harko.toml``.
+
+The plan had been reviewed before any design work. Those earlier findings follow in their own table.
+
+Review of the first cut
+-----------------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 26 8 30 32
+   :widths: 4 28 7 31 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in this repository
+     - Covered by
+   * - L1
+     - vcal_ref - vcal_cm was 0.125 V for a 0.1995 V target, and the detector's conduction-angle term
+       moved the threshold about 1.2 dB from slow to fast.
+     - high
+     - The replica runs at 3.2 times the detector's current density (``cells/replica.spice``), which
+       flattens the trip over temperature and sets it 0.7 dB above the reference.
+       vcal_ref - vcal_cm is 0.1995 V in every bench.
+     - row ``detector_trip`` at every corner (detector bench), ``calibrated_power`` (channel bench).
+       Both have no value at slow while the extracted driver is dead there (pending
+       ``detector_trip``, ``calibrated_power``).
+   * - L2
+     - The unit current moved 2.6 times from slow to fast, so at fast -4 dBm fell between codes 3 and
+       4, 2.4 dB apart, and mismatch samples came within 0.22 dB of the lower limit.
+     - high
+     - ``casc_bias`` sets the cascode gates' high level from the cascode's own threshold.
+       Partly open: code 15 still moves 3.8 dB from slow to fast on the schematic against the 3 dB
+       aim (pending ``calibration_fast_step``).
+     - row ``code_step`` (code_step bench, which steps the code until two codes bracket -4 dBm). Mismatch rows ``calibrated_power_mismatch``,
+       ``calibrated_power_mismatch_slow`` and ``calibrated_power_mismatch_fast``.
+   * - L3
+     - Code-15 power at slow was -0.31 dBm on the schematic, and the drain wiring, the MIM plate, the
+       pad and the ground return would take it below -1 dBm after layout.
+     - high
+     - The units are sized at ss, 1.08 V, -40 C with the drain's layout loads, and the stage and the
+       driver are drawn and extracted. Estimated pad and plate capacitances sit on the drain and on
+       rf_out in ``harko_analog``. Open: the extracted driver does not switch at slow.
+     - ``pout_code15`` on the extracted cells in both configurations, open (pending
+       ``pout_code15`` and ``pa_stage:spec:pout_code15``).
+   * - L4
+     - The calib bench preset the latch to 0 and read it 4 ns after the strobe, so at slow code 10
+       was kept with the detector 9.95 mV above the replica.
+     - high
+     - The calib bench reads comp_out when the logic reads it, runs the latch from the other preset
+       where the preset could matter, tests a disagreement with the input moved 1 mV either way,
+       and prints each decision's margin (``doc/calibration.rst``).
+     - calib bench (``calibrated_power_mismatch`` rows); row ``comparator_decision``
+       (comparator bench)
+   * - L5
+     - Eight one-line changes in the post scripts, among them efficiency doubled and a bit counter
+       that counted nothing, passed every test.
+     - high
+     - Each post script's arithmetic is a function of a plot, tested on made-up plots with known
+       answers.
+     - ``make test`` (``tests/test_post.py``, ``tests/test_post_stage.py``,
+       ``tests/test_post_calibration.py``, ``tests/test_measure.py``)
+   * - L6
+     - The quiet bench had ideal supplies and left the driver at a rail through its kick, so its
+       -277 dBm was the simulator's floor.
+     - medium
+     - Supplies and ground come through bond wires and pads, and the kick carries the driver through
+       its trip point (``benches/quiet.sp``).
+     - row ``driver_stability``
+   * - L7
+     - The ratings saw one turn-off phase, while at fast a later phase put 48 mV more on the driver.
+       The HV card's safe-operating figure is 3.0 V, not 3.3 V.
+     - medium
+     - The carrier bench turns the stage off and on at eight carrier phases. A project row holds the
+       HV devices to 3.0 V, and the device walk fails on an unknown cell.
+     - rows ``rating_lv``, ``rating_hv``, ``rating_hv_soa``; ``make test``
+   * - L8
+     - An ideal sine behind 25 ohm drove the detector rows, without the stage's harmonics.
+     - medium
+     - The detector bench drives the detector from ``harko_analog`` with the code stepped through
+       kit buffers.
+     - rows ``detector_trip``, ``detector_ripple``, ``detector_settle_down``,
+       ``detector_settle_up``
+   * - L9
+     - Interpolating onto a uniform grid read a 0.2 V sine sampled every 100 ps 0.24 dB low.
+     - medium
+     - The fundamental and its harmonics are fitted by least squares at the simulator's own
+       sample times (``harko/measure.py``).
+     - ``make test`` (a 100 ps sine within 0.02 dB)
+   * - L10
+     - comp_clk was made by a bench NOR cell, so neither the flow nor the logic's benches saw it.
+     - medium
+     - The gate is in ``harko_cal`` (``sg13g2_lgcp_1`` for synthesis).
+     - logic bench and flow, open (pending ``logic_bench``, ``flow_violations``, ``flow_slack``)
+   * - L11
+     - Enable to first pulse took 1843 ns at slow, with no spare reference period.
+     - medium
+     - A project row keeps one reference period clear of the 2 us limit.
+     - rows ``enable_to_pulse`` and ``enable_margin`` (1672.6 ns at tt), open at slow while the
+       extracted driver is dead (pending ``enable_margin``)
+   * - L12
+     - The comparator's 3.3 to 3.5 mV offset sigma came from 20 samples of an uncommitted deck.
+     - medium
+     - The ``comparator_offset`` bench holds the comparator alone, 200 fixed-seed samples. The
+       sigma is 1.61 mV.
+     - row ``comparator_offset`` (statistic sigma, at most 2 mV)
+   * - L13
+     - Mismatch ran at tt and fast only, while slow landed closest to the limit.
+     - medium
+     - 20 samples at slow as well, and the margin of every decision is printed.
+     - rows ``calibrated_power_mismatch``, ``calibrated_power_mismatch_slow`` and
+       ``calibrated_power_mismatch_fast``; slow is open while the extracted driver is dead there
+       (pending ``calibrated_power_mismatch_slow``)
+   * - L14
+     - The clock-gated logic's leakage was not in the standby figure, and nothing said so.
+     - low
+     - The standby bench stands in for the synchroniser, the gate's latch and the 13 gated
+       flip-flops with kit cells. The combinational gates are left out until the synthesised
+       netlist exists, as the bench says.
+     - row ``standby_current``; the gates stay open with the flow (pending ``flow``)
+   * - A1
+     - A replica at 6 times the detector's density matched the trip at one temperature only, so at
+       85 C it moved 0.2 to 0.6 dB and quantisation took a whole step.
+     - high
+     - Density ratio 3.2, near the ratio that flattens the slope, leaving a 0.7 dB centring offset.
+     - row ``detector_trip`` at every corner
+   * - A2
+     - A replica unit running between pulses would draw 21 to 29 uA and break rate scaling.
+     - high
+     - The replica, its mirrors and the pass of ``casc_bias`` run only while the stage is on and
+       for a start window after en, and the reservoir holds vcasc between pulses. Open: the
+       cell's Vgs/R reference runs whenever en is high, 10.2 uA at fast (vcasc bench).
+     - row ``rate_scaling``, open (pending ``rate_scaling``, no model yet); the pulse bench prints
+       the idle power
+   * - A3
+     - The gate charge of a pulse drooped vcasc, so a pulse at slow went out 0.15 to 0.6 dB below the
+       calibrated power.
+     - high
+     - ``casc_bias`` restores vcasc from its reservoir after the 1.3 pC that each pulse start
+       takes. Open: vcasc is still 6.82 % off 20 ns after a pulse start at fast, against 0.5 %
+       (three attempts in ``casc_bias.rst``).
+     - row ``vcasc_recovery`` (pending ``vcasc_recovery``); the channel bench prints the pulse power
+       against the calibration's power (``pulse_vs_cw_db``)
+   * - A4
+     - vcasc settled 300 ns after bias_on, while bit 3 is compared 250 ns after it.
+     - medium
+     - ``casc_bias`` starts its window from en, a port of ``harko_core`` and ``harko_analog``, in
+       place of bias_on, which comes after the synchroniser (61.8 ns from en at fast, vcasc
+       bench).
+     - row ``vcasc_startup``; ``channel``, ``enable_to_pulse``
+   * - A5
+     - In bypass vcasc would ramp for microseconds and the first pulses would go out low.
+     - medium
+     - A start window in ``casc_bias`` charges the reservoir for about 280 ns after en, in both
+       paths, as in A4.
+     - row ``bypass_first_pulse`` (average bench), ``vcasc_startup``
+
+Review of the plan
+------------------
+
+These findings came from reviewers who read only the specification and the plan, before any design
+work. A second reading added R1 to R4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 31 30
 
    * - #
      - Failing case
@@ -23,8 +185,7 @@ here are in ``signoff/harko.limits.toml`` or in the project's own part of ``sign
      - high
      - NOR latch after the StrongARM. comp_clk is high (evaluate) while the reference is low, and the
        decision holds until the next evaluation.
-     - comparator bench, row ``comparator_hold`` (both input orders, sampled at the end of reset);
-       ``channel_typical``, ``calibrated_power``
+     - comparator bench, row ``comparator_hold``; ``channel_typical``, ``calibrated_power``
    * - 2
      - Code-15 power misses -1 dBm at the slow corner: 1.08 V and cap wcs cost about 1.5 dB against a
        2.8 mW stage into 300 ohm.
@@ -35,24 +196,23 @@ here are in ``signoff/harko.limits.toml`` or in the project's own part of ``sign
      - At the fast corner the calibration error adds up to 1.6 dB (step, detector over temperature,
        mismatch, ripple).
      - high
-     - Ripple at most 2 mV, comparator sigma at most 2 mV, followers of at least 20 um2, budget made at
-       the fast corner. The first cut meets the ripple and the follower area, but its comparator sigma
-       is 3.3 to 3.5 mV (open item ``comparator_offset``).
-     - ``calibrated_power`` at every corner, ``calibrated_power_mismatch`` (20 samples)
+     - Ripple at most 2 mV, comparator sigma at most 2 mV (1.61 mV, L12), followers of at least
+       20 um2, budget made at the fast corner.
+     - ``calibrated_power`` at every corner, the three mismatch rows
    * - 4
      - At ff and 85 C leakage walks the floating driver input by about 20 mV/us, so a '1' after a long
        run of 0s starts from a dead bias.
      - high
      - A replica inverter with input tied to output holds the input at the trip point through rhigh while
        bias_on is high.
-     - pulse bench (one '1' after a gap of over ten hold time constants), row ``pulse_startup``
+     - pulse bench, row ``pulse_startup``
    * - 5
      - In bypass the first '1' is the driver's first operation since standby and reaches 1 dB of its power
        only late in the pulse.
      - medium
      - In bypass div_run rises two settle cycles after synchronisation, and bias_on (R3) starts the hold at
        synchronisation.
-     - average bench through bypass in d_cosim, project row ``bypass_first_pulse``
+     - average bench through bypass in d_cosim, row ``bypass_first_pulse``
    * - 6
      - A source that launches data on bit_clk's rising edge changes it inside the pulse, so each '0' carries
        a burst and each '1' is cut short.
@@ -65,8 +225,7 @@ here are in ``signoff/harko.limits.toml`` or in the project's own part of ``sign
        and d_cosim draws no current, so no bench sees it.
      - medium
      - A clock gate stops all but the synchroniser while idle.
-     - standby bench (row ``standby_current``, stretch), with the synchroniser and the gate's latch
-       simulated as kit cells
+     - standby bench (row ``standby_current``, stretch), see L14
    * - 8
      - At ff and 1.32 V the drain swing couples through Cgd onto casc[k], and a small gate driver's off
        device sees about 1.5 V.
@@ -78,47 +237,36 @@ here are in ``signoff/harko.limits.toml`` or in the project's own part of ``sign
        driver's start and the detector's settling.
      - medium
      - div_run rises at the edge that decides bit 0. With the extra settle cycles of R4 the count is
-       11 cycles and 30 ns (1.86 us).
-     - row ``enable_to_pulse`` (channel bench, en 2 ns after a reference edge), row ``driver_startup``
+       11 cycles.
+     - rows ``enable_to_pulse`` and ``enable_margin`` (see L11), ``driver_startup``
    * - 10
      - CI would take about 45 minutes, and near its limit if simulation is slower than planned.
      - high
-     - The pulse gap is cut to about 1.1 us by the bias hold, and CPU time is measured for every bench.
-       The mismatch samples run the search without the divider, one short transient a decision, and
-       the benches run at reltol 1e-3. The channel bench is still the longest run of CI, at 12 to 15
-       minutes on the design machine (open item ``ci_time``).
-     - CI's own time, with each bench's time in the README
+     - The mismatch samples run the search without the divider, one short transient a decision. The
+       sign-off of the current cells still took 58 minutes on 8 cores, against 30.
+     - CI's own time, open (pending ``ci_time``)
    * - R1
-     - The rows that the specification sets on the extracted layout (code-15 power, efficiency, span) are
-       judged on the schematic, so 0.7 dB of array wiring could pass unseen.
+     - The rows that the specification sets on the extracted layout could be judged on the schematic.
      - high
-     - The driver and the unit array are not drawn yet. Until they are, the carrier rows stand on the
-       schematic only, and the drawn cells and their extracted runs are open items in
-       ``signoff/pending``.
-     - not built yet (listed in ``signoff/pending``)
+     - The driver and the stage are drawn, and their layout keys put the extracted cells in every
+       bench.
+     - ``pout_code15`` and the analog configurations of the two cells (see L3)
    * - R2
-     - At the fast corner -4 dBm falls near code 5, where a step is about 1.6 dB, so quantisation alone is
-       about 0.8 dB and the nominal run can pass by luck.
+     - At the fast corner -4 dBm fell near code 5, where a step is about 1.6 dB.
      - high
-     - Not fixed yet. A source resistor in each unit, a narrower switch and a tank tuned toward the slow
-       corner were tried and none narrowed the spread (``calibration.rst``). A corner-tracking level for
-       casc[k] is an architecture change and gets its own review first. The 20 mismatch samples now also
-       run at the fast corner (project row ``calibrated_power_mismatch_fast``).
-     - rows ``calibrated_power`` at the fast corner (channel bench) and ``calibrated_power_mismatch_fast``;
-       open item ``calibration_fast_step``
-       in ``signoff/pending``
+     - ``casc_bias`` (see L2).
+     - ``calibrated_power`` at fast, ``calibrated_power_mismatch_fast``, ``code_step``
    * - R3
      - In bypass nothing started the driver's bias hold before div_run, so the first '1' could start from a
        dead input node.
      - medium
      - ``harko_cal`` has a bias_on output, high from synchronised enable until idle, which drives the hold
        in ``harko_core``.
-     - average bench, project row ``bypass_first_pulse``
+     - average bench, row ``bypass_first_pulse``
    * - R4
-     - The hold capacitor discharges only through the bias current, so with 2 mV of ripple it falls at
-       about 1.8 mV/ns and is still 35 mV high 83 ns after a step from code 8 to code 4.
+     - The hold capacitor discharges only through the bias current, so it was still 35 mV high 83 ns
+       after a step from code 8 to code 4.
      - high
-     - The trials of bits 2 and 1, which follow the possible large downward steps, get one extra settle
-       cycle each (83 + 167 ns).
-     - detector bench, project rows ``detector_settle_down``, ``detector_settle_up`` and
+     - The trials of bits 2 and 1 get one extra settle cycle each (83 + 167 ns).
+     - detector bench, rows ``detector_settle_down``, ``detector_settle_up`` and
        ``detector_ripple``

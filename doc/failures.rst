@@ -177,3 +177,37 @@ Divider bench stalled at the looser tolerance
   resistors on its sources made the slow corner take about nine minutes instead of one (``signoff sim``
   of the divider at slow), so they were taken out again.
 - Fix: the divider deck sets reltol 1e-4 for itself, which costs about a minute a run.
+
+Drawn driver dead at the slow corner
+------------------------------------
+
+- Seen in the sign-off of commit 9e7c038: with the drawn pa_driver extracted, code-15 power at slow
+  was -68.1 dBm (3.34 dBm at tt). At ss, 1.08 V, -40 C the first inverter's output x1 swung only 0.25 to
+  0.84 V, so the NOR output x2 stayed between 0.47 and 1.1 V and x3 and drv never switched. The wakeup
+  bench of ``signoff/pa_driver.toml`` still passed, because a carrier that never appears also settles at
+  once.
+- Cause: the Metal3 tracks of x1, x2 and x3 lay side by side in every routing channel, which put 7.6 fF
+  across the NOR and 9.6 fF across the first buffer, each multiplied by the stage's gain. The first
+  inverter (2u/1u) and the NOR's single 1u pull-down had no margin left for that load at slow. Removing
+  only those coupling capacitors from the extracted netlist restored a full swing (scratch deck of the
+  driver alone into 300 fF at slow).
+- Fix: the layout script orders each channel so that every carrier net (in, x1, x2, x3, drv) has a
+  quiet neighbour, which cuts x1 to x2 below 1 fF. That alone was not enough (x2 still swung only 0.38
+  to 1.07 V). The input inverter and its header and footer are three times wider, the NOR's PMOS pair
+  6u and its x1 pull-down 1.5u, and buf1's NMOS 4u, which brings drv's duty cycle to 0.52 to 0.54 at the
+  three corners and keeps a full swing at slow down to a 0.25 V carrier at rf_in (scratch deck of the
+  extracted driver alone into 400 fF). The wakeup post now fails when an output settles under -20 dBm.
+
+Code lines kicked over vdd in the drawn stage
+---------------------------------------------
+
+- Seen in the carrier bench at fast after the driver was mended (``signoff sim signoff/harko.toml
+  carrier --corner fast``): rating_lv read 1.509 V against 1.5 V. The worst pair was code15_2
+  against ground on a NAND NMOS of the stage's gate drivers, at a turn-on, 0.19 V over vdd.
+  Driving the code bits from kit buffers instead of bare tie cells, as the logic's flip-flops would,
+  left it at 1.513 V.
+- Cause: in the drawn stage the code2 track lay between the casc2_b and casc3_b tracks, 15 fF to
+  each, and both NAND outputs swing rail to rail at each pulse edge.
+- Fix: the stage's layout script puts the code tracks together at one end of each channel, next
+  to the NAND stack nodes and vcasc, and their Metal4 columns first. Code to casc_b coupling is now
+  under 4 fF.

@@ -15,6 +15,12 @@ track by a straight Metal2 stub, so no two stubs share a column. Supply columns 
 rail on Metal1: a substrate tie under vss at the bottom and an n-well tie under vdd at the top.
 A net found in more than one channel is joined by a Metal4 column right of the rows.
 
+In the driver, every carrier net (``in``, ``x1``, ``x2``, ``x3``, ``drv``) has a quiet net on the
+track and the Metal4 column beside it, and the high-impedance replica nets come last. With x1, x2 and
+x3 side by side, 8 to 10 fF sat across each inverting stage and the extracted driver did not switch at
+the slow corner (``failures.rst``). In the stage, the code tracks and columns lie together at
+one end, screened from the NAND outputs, which kicked a code line 0.19 V over vdd at fast.
+
 - NMOS gates face up and their sources and drains down, PMOS the other way round, so gate pads and
   source or drain stubs never meet.
 - The generators draw no vias. Vias are placed by the scripts, which keeps vias off supply columns.
@@ -86,30 +92,34 @@ gate track. Each unit's drain pad meets the row's strap through five Via4 cuts.
 Results
 -------
 
-Figures from ``signoff run signoff/pa_driver.toml -j 2`` and
-``signoff run signoff/pa_stage.toml --only lock,drc,lvs,pex,faults,goals`` on the working tree of this
-change, with the unit of a 9 um switch (three fingers) under a 27 um cascode (nine fingers).
+Figures from ``signoff run -j 3 signoff/pa_driver.toml`` on the working tree with the resized driver
+and its new track order, and for the stage from
+``signoff run -j 2 signoff/pa_stage.toml --only lock,drc,lvs,pex,goals`` on the working tree with
+the code tracks moved, with the unit of a 9 um switch (three fingers) under a 27 um cascode (nine
+fingers).
 
 ==========  =====================  ========  ==============  ===================
 Cell        DRC (KLayout deck)     LVS       Area (um2)      Extracted wiring
 ==========  =====================  ========  ==============  ===================
-pa_driver   0 errors               match     2742            169 fF
-pa_stage    0 errors               match     9849            664 fF
+pa_driver   0 errors               match     2730            158 fF
+pa_stage    0 errors               match     9849            686 fF
 ==========  =====================  ========  ==============  ===================
 
-Start-up of the drawn driver (row ``driver_startup``, at most 150 ns) from the same run of
-``signoff/pa_driver.toml``, with both the driver and its load, the stage, extracted:
+Start-up of the drawn driver (row ``driver_startup``, at most 150 ns) from
+``signoff sim signoff/pa_driver.toml wakeup --corner tt,slow,fast`` on the same tree, with both the
+driver and its load, the stage, extracted. The settled power is the bench's own, with the cascode
+gates at vdd:
 
-======  ===========
-Corner  t_wake_ns
-======  ===========
-tt      12.3
-slow    40.4
-fast    6.9
-======  ===========
+======  ===========  ==============
+Corner  t_wake_ns    Settled power
+======  ===========  ==============
+tt      7.9          4.49 dBm
+slow    15.4         1.49 dBm
+fast    4.8          5.92 dBm
+======  ===========  ==============
 
-The three runs took 637 s together, one thread each. The extracted netlist
-(``signoff extract signoff/pa_stage.toml pa_stage``) gives these loads on the stage's main nets,
+The three runs took 392 s side by side, one thread each. The extracted netlist
+(``signoff extract signoff/pa_stage.toml pa_stage``, with the code tracks moved) gives these loads on the stage's main nets,
 summed over every capacitor that touches the net. The schematic's former estimates are beside them.
 
 ========  =========  ==========
@@ -117,10 +127,10 @@ Net       Extracted  Estimate
 ========  =========  ==========
 drain     95 fF      40 fF
 drv       41 fF      40 fF
-casc3     117 fF     5 fF
-casc2     100 fF     5 fF
-casc1     66 fF      5 fF
-casc0     33 fF      5 fF
+casc3     126 fF     5 fF
+casc2     111 fF     5 fF
+casc1     74 fF      5 fF
+casc0     39 fF      5 fF
 ========  =========  ==========
 
 The drain's largest part is 43 fF to vss. The cascode gate nets carry their connector columns and

@@ -1,6 +1,7 @@
 """Kit devices of the netlist that a run simulated, flattened to the names of the raw file."""
 
 import os
+import sys
 
 from harko.measure import MeasureError
 
@@ -96,3 +97,29 @@ def run_devices(folder):
         with open(path) as handle:
             texts.append(handle.read())
     return devices(texts)
+
+
+def saved_nets(found):
+    """The node voltages that rate every device of found, as ngspice save names."""
+    nets = sorted({net for _, nets in found for net in nets if net not in GROUND})
+    return [f"v({net})" for net in nets]
+
+
+def main(argv):
+    """Print the save names for the devices of a run folder, for a deck's save command.
+
+    A folder of "-" is read from standard input, because ngspice lower-cases the commands of a deck
+    and so cannot pass its own folder's name in an argument.
+    """
+    if len(argv) != 1:
+        sys.exit("usage: python3 -m harko.netlist RUN_FOLDER (or - to read it from standard input)")
+    folder = sys.stdin.read().strip() if argv[0] == "-" else argv[0]
+    try:
+        names = saved_nets(run_devices(folder))
+    except (MeasureError, OSError) as error:
+        sys.exit(f"netlist: {error}")
+    print(" ".join(names))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

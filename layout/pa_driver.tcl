@@ -8,20 +8,20 @@ set devices {
     rep_n       n {w 0.4 l 12 nf 1}    rep      {rep rep_foot}
     hold        r {w 0.5 l 8}          {}       {in rep}
     feedback    r {w 0.5 l 6.6}        {}       {in x1}
-    amp_n       n {w 1 l 0.13 nf 1}    in       {x1 foot}
-    footer      n {w 2 l 0.13 nf 1}    on       {foot vss}
+    amp_n       n {w 3 l 0.13 nf 1}    in       {x1 foot}
+    footer      n {w 6 l 0.13 nf 2}    on       {vss foot vss}
     nor_n2      n {w 1 l 0.13 nf 1}    on_b     {x2 vss}
-    nor_n1      n {w 1 l 0.13 nf 1}    x1       {vss x2}
-    buf1_n      n {w 3 l 0.13 nf 1}    x2       {x3 vss}
+    nor_n1      n {w 1.5 l 0.13 nf 1}  x1       {vss x2}
+    buf1_n      n {w 4 l 0.13 nf 1}    x2       {x3 vss}
     buf2_n      n {w 10 l 0.13 nf 2}   x3       {vss drv vss}
     on_inv_p    p {w 1 l 0.13 nf 1}    on       {on_b vdd}
     bias_inv_p  p {w 0.5 l 0.13 nf 1}  bias_on  {bias_b vdd}
     rep_header  p {w 1 l 0.13 nf 1}    bias_b   {rep_head vdd}
     rep_p       p {w 1.5 l 6 nf 1}     rep      {rep rep_head}
-    header      p {w 4 l 0.13 nf 1}    on_b     {head vdd}
-    amp_p       p {w 2 l 0.13 nf 1}    in       {x1 head}
-    nor_p1      p {w 4 l 0.13 nf 1}    on_b     {vdd nor_mid}
-    nor_p2      p {w 4 l 0.13 nf 1}    x1       {nor_mid x2}
+    header      p {w 12 l 0.13 nf 3}   on_b     {vdd head vdd head}
+    amp_p       p {w 6 l 0.13 nf 2}    in       {head x1 head}
+    nor_p1      p {w 6 l 0.13 nf 2}    on_b     {vdd nor_mid vdd}
+    nor_p2      p {w 6 l 0.13 nf 2}    x1       {nor_mid x2 nor_mid}
     buf1_p      p {w 6 l 0.13 nf 2}    x2       {vdd x3 vdd}
     buf2_p      p {w 20 l 0.13 nf 4}   x3       {vdd drv vdd drv vdd}
 }
@@ -123,6 +123,38 @@ foreach {name kind parameters gate columns} $devices {
         r { use gn [lindex $columns 0]; use nb [lindex $columns 1] }
     }
 }
+
+# TRACK ORDER
+# Every carrier net gets a quiet neighbour. Adjacent x1, x2 and x3 tracks put about 8 fF of
+# Miller capacitance across each inverting stage, and the extracted driver stopped switching at
+# the slow corner. The replica nodes are high impedance, so they shield last.
+set carrier_nets {in x1 x2 x3 drv}
+proc interleave {list} {
+    global carrier_nets
+    set fast {}
+    set quiet {}
+    set weak {}
+    foreach net $list {
+        if {$net in $carrier_nets} {
+            lappend fast $net
+        } elseif {[string match rep* $net]} {
+            lappend weak $net
+        } else {
+            lappend quiet $net
+        }
+    }
+    set quiet [concat $quiet $weak]
+    set result {}
+    foreach net $fast {
+        lappend result $net
+        if {[llength $quiet]} {
+            lappend result [lindex $quiet 0]
+            set quiet [lrange $quiet 1 end]
+        }
+    }
+    return [concat $result $quiet]
+}
+foreach channel {nb gn gp pt} { set nets($channel) [interleave $nets($channel)] }
 
 # vertical plan from the bottom
 foreach channel {nb gn gp pt} {
@@ -229,21 +261,22 @@ rect nwell -0.4 [expr {$pmos_bottom - 0.6}] [expr {$right + 0.4}] [expr {$y_vdd_
 # CONNECTORS
 # A net found in more than one channel is joined by a Metal4 column right of the rows.
 set x_connector [expr {$right + 1.0}]
+set joined {}
 foreach net [concat $nets(nb) $nets(gn) $nets(gp) $nets(pt)] {
-    if {[info exists connector($net)]} continue
-    set found {}
+    if {$net in $joined || $net eq "in"} continue
+    set found 0
     foreach channel {nb gn gp pt} {
-        if {$net in $nets($channel)} { lappend found $track_y($channel,$net) }
+        if {$net in $nets($channel)} { incr found }
     }
-    if {[llength $found] < 2 && $net ne "in"} continue
+    if {$found > 1} { lappend joined $net }
+}
+foreach net [interleave $joined] {
     set connector($net) $x_connector
     set x_connector [expr {$x_connector + $connector_pitch}]
 }
 # in meets the coupling capacitor, so its column is the last one
-if {[info exists connector(in)]} {
-    set connector(in) $x_connector
-    set x_connector [expr {$x_connector + $connector_pitch}]
-}
+set connector(in) $x_connector
+set x_connector [expr {$x_connector + $connector_pitch}]
 
 # TRACKS AND STUBS
 foreach channel {nb gn gp pt} {

@@ -175,6 +175,18 @@ foreach {name kind parameters gate columns} $devices {
     }
 }
 
+# TRACK ORDER
+# The code tracks lie together at one end of each channel, screened by the NAND stack nodes and
+# vcasc. Beside a casc_b track each took 15 fF from a rail-to-rail edge, and at a turn-on at fast
+# code2 rose 0.19 V over vdd.
+proc codes_apart {list} {
+    set first {}
+    foreach net $list { if {[string match code* $net]} { lappend first $net } }
+    foreach net $list { if {[string match nand*_mid $net] || $net eq "vcasc"} { lappend first $net } }
+    return [concat $first [lmap net $list { expr {$net in $first ? [continue] : $net} }]]
+}
+foreach channel $channels { set nets($channel) [codes_apart $nets($channel)] }
+
 foreach channel $channels {
     switch $channel {
         nb { set y [expr {$rail + $pitch}] }
@@ -405,7 +417,7 @@ foreach net [array names array_stubs] {
     set array_nets($net) [lsort -real -unique [lmap stub $array_stubs($net) {lindex $stub 0}]]
 }
 set x_connector [expr {$right + 1.0}]
-foreach net [concat drv casc3 casc2 casc1 casc0 $nets(nb) $nets(gn) $nets(gp) $nets(pt)] {
+foreach net [concat code3 code2 code1 code0 vcasc drv casc3 casc2 casc1 casc0 $nets(nb) $nets(gn) $nets(gp) $nets(pt)] {
     if {[info exists connector($net)]} continue
     set ys {}
     foreach channel $channels {

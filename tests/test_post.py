@@ -102,6 +102,16 @@ def test_walk_names_nets_as_the_raw_file_does():
     assert len(found) == 2
 
 
+def test_saved_nets_rate_every_device_and_leave_out_ground():
+    found = netlist.devices([NETLIST])
+    names = netlist.saved_nets(found)
+    assert names == ["v(drain15)", "v(drv)", "v(on)", "v(xstage.mid)"]
+    plot = _carrier_plot()
+    kept = {name: plot[name] for name in ["time"] + names}
+    assert carrier.largest_pair_voltage(kept, found, "_hv_") == pytest.approx(2.3, abs=0.01)
+    assert carrier.largest_pair_voltage(kept, found, "_lv_") == pytest.approx(1.2, abs=0.01)
+
+
 # CHANNEL
 
 def _channel_plot(slots_on=(0, 2), trial_code=5, final_code=5, amplitude=0.2, trial_amplitude=0.21):

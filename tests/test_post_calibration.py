@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from harko.measure import MeasureError
-from harko.post import detector
+from harko.post import calib, detector
 
 FREQ = 922e6
 PERIOD = 166.6667e-9
@@ -123,3 +123,63 @@ def test_figures_fail_on_a_missing_or_truncated_run():
     short = plot["time"] < 2000e-9
     with pytest.raises(MeasureError):
         detector.figures({name: values[short] for name, values in plot.items()})
+
+
+# CALIBRATION SEARCH
+
+def _chosen_plot(amplitude, code, stop=90e-9, vdd=1.2):
+    """A made-up run at a chosen code: a carrier of known amplitude with harmonics and an offset."""
+    t = np.arange(0.0, stop, 70e-12)
+    phase = 2 * math.pi * FREQ * t
+    plot = {
+        "time": t,
+        "v(vdd)": np.full_like(t, vdd),
+        "v(rf_out)": amplitude * np.sin(phase) + 0.1 * amplitude * np.sin(3 * phase) + 0.01,
+    }
+    for bit in range(4):
+        plot[f"v(code{bit})"] = np.full_like(t, vdd * ((code >> bit) & 1))
+    return plot
+
+
+def _amplitude(dbm):
+    return math.sqrt(2 * 50 * 1e-3 * 10 ** (dbm / 10))
+
+
+def test_power_and_code_at_the_chosen_code():
+    result = calib.figures(_chosen_plot(_amplitude(-3.7), 6))
+    assert result["pcal_dbm"] == pytest.approx(-3.7, abs=0.02)
+    assert result["code"] == 6
+    assert result["pcal_spread_db"] == 0
+
+
+def test_a_tie_reports_the_outcome_farther_from_the_target():
+    near, far = _chosen_plot(_amplitude(-3.6), 10), _chosen_plot(_amplitude(-4.9), 9)
+    for chosen, tie in ((near, far), (far, near)):
+        result = calib.figures(chosen, tie)
+        assert result["pcal_dbm"] == pytest.approx(-4.9, abs=0.02)
+        assert result["code"] == 9
+        assert result["pcal_spread_db"] == pytest.approx(1.3, abs=0.03)
+
+
+def test_a_tie_must_end_at_two_codes():
+    with pytest.raises(MeasureError):
+        calib.figures(_chosen_plot(_amplitude(-3.6), 10), _chosen_plot(_amplitude(-3.6), 10))
+
+
+def test_search_fails_on_a_short_or_incomplete_run():
+    with pytest.raises(MeasureError):
+        calib.figures(_chosen_plot(_amplitude(-4.0), 6, stop=35e-9))
+    plot = _chosen_plot(_amplitude(-4.0), 6)
+    del plot["v(code2)"]
+    with pytest.raises(KeyError):
+        calib.figures(plot)
+    assert calib.figures(_chosen_plot(0.0, 6))["pcal_dbm"] < -100
+
+
+def test_ties_are_read_from_the_log():
+    assert calib.ties_in_log("trial 8 reads 1\nties = 0\ntransients = 5\n") == 0
+    assert calib.ties_in_log("tie at trial 6\nties = 1\n") == 1
+    with pytest.raises(MeasureError):
+        calib.ties_in_log("chosen code 5\n")
+    with pytest.raises(MeasureError):
+        calib.ties_in_log("ties = 0\nties = 1\n")

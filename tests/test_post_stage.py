@@ -16,28 +16,31 @@ def _sine(t, amplitude):
 
 # VCASC
 
-def _vcasc_plot(start_tau=20e-9, pulse_dip=0.02, pulse_tau=5e-9, ripple=0.02):
-    t = np.arange(0.0, 2700e-9, 50e-12)
-    bias_on = np.where(t >= 20e-9, VDD, 0.0)
-    on = np.where(((t >= 500e-9) & (t < 1500e-9)) | ((t >= 2500e-9) & (t < 2666.7e-9)), VDD, 0.0)
-    code3 = np.where(t >= 1000e-9, VDD, 0.0)
+def _vcasc_plot(start_tau=20e-9, pulse_dip=0.02, pulse_tau=5e-9, ripple=0.02, ring=0.0):
+    t = np.arange(0.0, 1800e-9, 50e-12)
+    en = np.where(t >= 20e-9, VDD, 0.0)
+    on = np.where(((t >= 300e-9) & (t < 600e-9)) | ((t >= 1600e-9) & (t < 1766.7e-9)), VDD, 0.0)
+    code3 = np.where(t >= 450e-9, VDD, 0.0)
     v = np.where(t >= 20e-9, 1.0 - np.exp(-(t - 20e-9) / start_tau), 0.0)
-    after_step = t >= 1000e-9
-    v[after_step] = 1.01 - 0.01 * np.exp(-(t[after_step] - 1000e-9) / 10e-9)
-    after_pulse = t >= 2500e-9
-    v[after_pulse] = 1.01 * (1.0 - pulse_dip * np.exp(-(t[after_pulse] - 2500e-9) / pulse_tau))
+    after_step = t >= 450e-9
+    v[after_step] = 1.01 - 0.01 * np.exp(-(t[after_step] - 450e-9) / 10e-9)
+    after_pulse = t >= 1600e-9
+    since = t[after_pulse] - 1600e-9
+    v[after_pulse] = 1.01 * (1.0 - pulse_dip * np.exp(-since / pulse_tau) * np.cos(2 * math.pi * ring * since))
     v = v + np.where(on > 0, _sine(t, ripple), 0.0)
     current = np.where(on > 0, -300e-6, -4e-6)
-    return {"time": t, "v(vcasc)": v, "v(bias_on)": bias_on, "v(on)": on, "v(code3)": code3,
+    return {"time": t, "v(vcasc)": v, "v(en)": en, "v(on)": on, "v(code3)": code3,
             "i(vbias_sup)": current}
 
 
 def test_vcasc_figures_of_known_settling():
     result = vcasc.figures(_vcasc_plot())
-    # 0.5 % of an exponential with a 20 ns time constant is reached ln(200) time constants on,
+    # an exponential with a 20 ns time constant, against its mean from 130 to 175 ns after en,
     # read at the end of the carrier period that holds it
-    assert 20 * math.log(200) <= result["t_start_ns"] <= 20 * math.log(200) + 1.6 * 1e9 / FREQ
-    assert result["start_error_pct"] == pytest.approx(0.0, abs=0.01)
+    started = 1.0 - 20e-9 * (math.exp(-130 / 20) - math.exp(-175 / 20)) / 45e-9
+    start = -20 * math.log(1.0 - started / 1.005)
+    assert start <= result["t_start_ns"] <= start + 1.6 * 1e9 / FREQ
+    assert result["start_error_pct"] == pytest.approx(100.0 * (started - 1.0), abs=0.01)
     assert result["vcasc_v"] == pytest.approx(1.01, abs=1e-4)
     # a 1 % step with a 10 ns time constant falls inside 0.5 % after 6.9 ns
     step = 10 * math.log(0.01 / (0.005 * 1.01))
@@ -45,6 +48,8 @@ def test_vcasc_figures_of_known_settling():
     # the ripple is averaged out: 2 % e^-4 is left at 20 ns
     assert result["error_20ns_pct"] == pytest.approx(2.0 * math.exp(-4.0), abs=0.01)
     assert result["droop_pct"] == pytest.approx(-2.0 * 5.0 / 1.0846 * (1 - math.exp(-1.0846 / 5.0)), abs=0.05)
+    assert result["overshoot_pct"] == 0.0
+    assert result["ring_count"] == 0
     assert result["on_ua"] == pytest.approx(300.0, rel=1e-3)
     assert result["idle_ua"] == pytest.approx(4.0, rel=1e-3)
 
@@ -55,6 +60,15 @@ def test_vcasc_error_sign_and_size():
     assert low["error_20ns_pct"] == pytest.approx(50.0 * math.exp(-2.0), rel=0.02)
     assert high["error_20ns_pct"] == pytest.approx(low["error_20ns_pct"], rel=0.02)
     assert low["droop_pct"] < -30.0 < 0.0 < high["droop_pct"]
+
+
+def test_vcasc_ringing_is_counted():
+    # 8 % dip ringing at 50 MHz with a 20 ns decay: the first overshoot is 8 % e^-0.5 at 10 ns
+    result = vcasc.figures(_vcasc_plot(pulse_dip=0.08, pulse_tau=20e-9, ring=50e6))
+    assert result["overshoot_pct"] == pytest.approx(8.0 * math.exp(-0.5), rel=0.1)
+    # half periods of 10 ns until the swing falls inside 0.1 %: e^-t/20ns < 0.1/8 before t = 88 ns
+    assert result["ring_count"] == 8
+    assert vcasc.figures(_vcasc_plot(pulse_dip=0.08, pulse_tau=20e-9))["ring_count"] == 0
 
 
 def test_vcasc_that_never_settles_fails():
@@ -70,7 +84,7 @@ def test_vcasc_missing_vector_fails():
 
 
 def test_vcasc_truncated_run_fails():
-    plot = {name: values[:40000] for name, values in _vcasc_plot().items()}
+    plot = {name: values[:25000] for name, values in _vcasc_plot().items()}
     with pytest.raises(measure.MeasureError):
         vcasc.figures(plot)
 
@@ -79,10 +93,7 @@ def test_vcasc_truncated_run_fails():
 
 def _code_plot(amplitudes):
     t = np.arange(0.0, 50.01e-9, 10e-12)
-    plot = {"time": t}
-    for code, amplitude in amplitudes.items():
-        plot[f"v(rf_out{code})"] = _sine(t, amplitude)
-    return plot
+    return {code: {"time": t, "v(rf_out)": _sine(t, amplitude)} for code, amplitude in amplitudes.items()}
 
 
 def _amplitude(dbm):

@@ -1,24 +1,23 @@
 """Figure of the code_step bench: the power step between the two codes on either side of -4 dBm."""
 
+import os
 import re
 
 from harko import measure
-from harko.post.common import load, main
+from harko.post.common import load, main, run_dir
 
 WINDOW = (25e-9, 50e-9)   # settled
 TARGET_DBM = -4.0
 
 
-def powers(plot):
-    """Output power in dBm of every code whose rf_out the raw file holds, by code."""
+def powers(plots):
+    """Output power in dBm of every code, from a plot of v(rf_out) for each code."""
     result = {}
-    for name in plot:
-        found = re.fullmatch(r"v\(rf_out(\d+)\)", name)
-        if found:
-            amplitude = measure.carrier_amplitude(plot["time"], plot[name], *WINDOW)
-            result[int(found.group(1))] = measure.dbm(amplitude)
+    for code, plot in plots.items():
+        amplitude = measure.carrier_amplitude(plot["time"], plot["v(rf_out)"], *WINDOW)
+        result[code] = measure.dbm(amplitude)
     if len(result) < 2:
-        raise measure.MeasureError(f"{len(result)} codes in the raw file, at least two are needed")
+        raise measure.MeasureError(f"{len(result)} codes were run, at least two are needed")
     return result
 
 
@@ -35,8 +34,8 @@ def step_around(by_code, target=TARGET_DBM):
         f"({by_code[codes[0]]:.2f} to {by_code[codes[-1]]:.2f} dBm)")
 
 
-def figures(plot):
-    by_code = powers(plot)
+def figures(plots):
+    by_code = powers(plots)
     result = {f"pout{code}_dbm": value for code, value in sorted(by_code.items())}
     low, step = step_around(by_code)
     result["code_below"] = low
@@ -44,8 +43,18 @@ def figures(plot):
     return result
 
 
+def code_plots(folder):
+    """The plot of each code that the walk ran, by code, from its code_step_CODE.raw."""
+    plots = {}
+    for name in sorted(os.listdir(folder)):
+        found = re.fullmatch(r"code_step_(\d+)\.raw", name)
+        if found:
+            plots[int(found.group(1))] = load(name)
+    return plots
+
+
 def body():
-    for name, value in figures(load("code_step.raw")).items():
+    for name, value in figures(code_plots(run_dir())).items():
         measure.emit(name, value)
 
 

@@ -4,7 +4,8 @@ from harko import measure
 from harko.post.common import load, main
 from harko.post.slots import crossing
 
-SETTLED = (250e-9, 300e-9)
+SETTLED = (160e-9, 200e-9)
+FLOOR_DBM = -20.0   # far under any code-15 carrier, far over a driver that does not switch
 
 
 def figures(plot):
@@ -16,6 +17,10 @@ def figures(plot):
     for rail in ("low", "high"):
         output = plot[f"v(rf_out_{rail})"]
         final = measure.carrier_amplitude(t, output, *SETTLED)
+        result[f"pout_{rail}_dbm"] = measure.dbm(final)
+        # a driver that never switches settles at once, so its wake-up time would read as met
+        if measure.dbm(final) < FLOOR_DBM:
+            raise ValueError(f"rf_out_{rail} settles at {measure.dbm(final):.1f} dBm: no carrier to time")
         centres, amplitudes = measure.envelope(t, output)
         wake = measure.settle_time(centres, amplitudes, rise, final, 1.0, until=SETTLED[1])
         result[f"t_wake_{rail}_ns"] = wake * 1e9

@@ -16,10 +16,11 @@ ngspice through d_cosim.
                  |  div_run     |    cal_on                       |   casc[k] = on AND code[k]]
                  +--> bit_clk                                    C1 [pa_match]
  code[3:0] ---------------------------------------------> casc    +---- rf_out (50 ohm antenna)
-                                                                 C2
+                                                          ^ vcasc C2
+ en, on ------[casc_bias: replica unit, reservoir]--------+       |
  rf_out --Cac--[peak_detector]--sdet--+                           |
  vcal_cm ---rhigh--^                  +--[strongarm + NOR latch]--comp_out--> [harko_cal]
- vcal_ref ----[replica]--------srep---+     ^ comp_clk          code, cal_on, bias_on, div_run, comp_gate, ready
+ vcal_ref ----[replica]--------srep---+     ^ comp_clk          code, cal_on, bias_on, div_run, comp_clk, ready
 ```
 
 ## Results
