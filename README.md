@@ -45,7 +45,7 @@ said).
 | calibrated_power_mismatch_slow | the same at slow | -5.5 to -2.5 dBm | | -3.66 to -3.13 dBm | extracted, met |
 | calibrated_power_mismatch_fast | the same at fast | -5.5 to -2.5 dBm | | -4.64 to -3.31 dBm | extracted, met |
 | detector_trip | rf_out amplitude at the trip | 212.4 to 220 mV | 217.1 mV | 219.3 mV (slow) | extracted, met |
-| code_step | power step between the codes around -4 dBm | at most 1.4 dB | 0.80 dB (codes 9 and 10) | slow and fast not finished | extracted, met at tt |
+| code_step | power step between the codes around -4 dBm | at most 1.4 dB | 1.47 dB (codes 5 and 6) | 1.51 dB (fast); 0.80 dB at slow | extracted, missed (pending) |
 | average_power_3m | supply power at 3 Mb/s, 1010, code 15, tt | at most 2 mW | 1.61 mW | | extracted, met |
 | driver_startup | dead bias node to 1 dB of settled power | at most 150 ns | 17.7 ns | 25.2 ns (slow) | extracted, met |
 | pulse_startup | pulse edge to 1 dB of settled power after a long gap | at most 30 ns | 6.1 ns | 19.4 ns (fast) | extracted, met |
@@ -63,8 +63,8 @@ code-15 power of the drawn stage -0.46 dBm at worst. Areas: pa_driver 2729.5 um2
 
 Other figures of the same run: 1097 pJ a pulse and 14.6 uW idle at tt (pulse bench, 10.9 to 16.8 uW
 over the corners), 0.61 mW of driver power while on at tt (carrier bench). The channel at tt kept
-code 6. The vcasc rows (vcasc_startup, vcasc_recovery, vcasc_ringing) and code_step at slow and
-fast had not finished when this was written. Every row still open is listed in `signoff/pending`,
+code 6. The vcasc rows (vcasc_startup, vcasc_recovery, vcasc_ringing) had not finished when this was
+written. Every row still open is listed in `signoff/pending`,
 which CI prints.
 
 ![Channel at tt](doc/channel_tt.png)
@@ -115,8 +115,8 @@ configuration on all but two cores and the two drawn cells' configurations besid
 
 From `.ci/run` on a clean clone of commit 96d2380 on the design machine, 8 cores, the models
 configuration on six of them and the drawn cells' configurations on the other two, every run on one
-thread (printed by `python3 -m harko.bench_times`). The table was read while the vcasc and code_step
-runs were still going. Runs took two to three times longer than the same decks alone
+thread (printed by `python3 -m harko.bench_times`). The table was read while the vcasc runs were still
+going. Runs took two to three times longer than the same decks alone
 (`doc/bench_times.rst`), and CI's aim of 30 minutes is not met (open item `ci_time`).
 
 | Bench | Runs | Simulated time | Wall time a run (s) | All runs (CPU-min) |
