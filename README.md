@@ -63,8 +63,9 @@ code-15 power of the drawn stage -0.46 dBm at worst. Areas: pa_driver 2729.5 um2
 
 Other figures of the same run: 1097 pJ a pulse and 14.6 uW idle at tt (pulse bench, 10.9 to 16.8 uW
 over the corners), 0.61 mW of driver power while on at tt (carrier bench). The channel at tt kept
-code 6. The vcasc rows (vcasc_startup, vcasc_recovery, vcasc_ringing) had not finished when this was
-written. Every row still open is listed in `signoff/pending`,
+code 6. From the vcasc bench: start-up from en 24.9 to 61.8 ns (vcasc_startup, met), at most one crossing
+after a pulse start (vcasc_ringing, met), and vcasc 2.52 % (tt) and 6.82 % (fast) off 20 ns after a
+pulse start against 0.5 % (vcasc_recovery, open). Every row still open is listed in `signoff/pending`,
 which CI prints.
 
 ![Channel at tt](doc/channel_tt.png)
