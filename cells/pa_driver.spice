@@ -12,8 +12,8 @@ Xbias_inv_n bias_b bias_on vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=
 * SELF-BIASED INPUT INVERTER
 Xheader head on_b vdd vdd sg13_lv_pmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u   $ twice the inverter so the trip point barely moves
 Xamp_p x1 in head vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u   $ drives about 20 fF of drawn wiring, rail to rail at the slow corner
-Xamp_n x1 in foot vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-Xfooter foot on vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
+Xamp_n x1 in foot vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u   $ half the PMOS, trip near mid-supply as in the replica
+Xfooter foot on vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u   $ twice the inverter, like the header
 Xfeedback x1 in vss rhigh w=0.5u l=6.6u   $ 20 kohm, 10 ns recovery from a rail
 
 * BIAS HOLD
@@ -28,11 +28,11 @@ Xhold rep in vss rhigh w=0.5u l=8u   $ 24 kohm, 50 to 85 ns from a rail with the
 * GATE AND TAPER
 * on low forces x2 low, so drv falls and every switch opens.
 Xnor_p1 nor_mid on_b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
-Xnor_p2 x2 x1 nor_mid vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
+Xnor_p2 x2 x1 nor_mid vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u   $ series pair, sized with nor_p1 for the rise of x2 into buf1
 Xnor_n1 x2 x1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u   $ with buf1_n, keeps drv near 50 % duty at every corner
 Xnor_n2 x2 on_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xbuf1_p x3 x2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.4u pd=6.76u
-Xbuf1_n x3 x2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xbuf1_n x3 x2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ raised from 3u to pull drv duty back to 50 %
 Xbuf2_p drv x3 vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u   $ 17 switch gates, about 0.3 pF
 Xbuf2_n drv x3 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
 
