@@ -39,7 +39,7 @@ rstrobe strobe_src strobe_in 50
 xstrobe_buf comp_clk strobe_in vbench 0 sg13g2_buf_1
 
 * HARKO WITHOUT ITS DIVIDER
-xanalog vdd vdd_pa 0 rf_in rf_out pulse cal_on bias_on code3 code2 code1 code0
+xanalog vdd vdd_pa 0 0 rf_in rf_out pulse cal_on bias_on code3 code2 code1 code0
 + comp_clk vcal_cm vcal_ref comp_out bias_on harko_analog
 xcomp_load comp_out_b comp_out vbench 0 sg13g2_inv_1   $ the logic's input bridge stands for one gate
 

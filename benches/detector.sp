@@ -39,7 +39,7 @@ rref ref_src ref_clk 100
 xclk_inv comp_clk ref_clk vbench 0 sg13g2_inv_1
 
 * HARKO WITHOUT ITS DIVIDER
-xanalog vdd vdd_pa 0 rf_in rf_out pulse cal_on bias_on code3 code2 code1 code0
+xanalog vdd vdd_pa 0 0 rf_in rf_out pulse cal_on bias_on code3 code2 code1 code0
 + comp_clk vcal_cm vcal_ref comp_out bias_on harko_analog
 xcomp_load comp_out_b comp_out vbench 0 sg13g2_inv_1
 

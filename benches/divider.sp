@@ -3,8 +3,9 @@
 .include $ROOT/cells/rz_divider.spice
 
 * TOLERANCE
-* The ring's bench stalls ('Timestep too small' in a reference buffer) at reltol 1e-3 at tt and fast.
-.option reltol=1e-4
+* The bench stalls ('Timestep too small' in a reference buffer) at reltol 1e-3 at tt and fast,
+* and at 1e-4 at ff, 1.08 V, 85 C.
+.option reltol=1e-5
 
 * SUPPLIES
 Vdd vdd 0 {vdd}

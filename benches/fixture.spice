@@ -12,7 +12,7 @@ rrst rst_src rst_in 1k
 xrst_buf rst_n rst_in vbench 0 sg13g2_buf_1
 
 * HARKO
-xcore vdd vdd_pa 0 rf_in rf_out ref_clk data rate1 rate0 div_run cal_on bias_on
+xcore vdd vdd_pa 0 0 rf_in rf_out ref_clk data rate1 rate0 div_run cal_on bias_on
 + code3 code2 code1 code0 comp_clk vcal_cm vcal_ref comp_out bit_clk core_en harko_core
 
 * POWER-UP STATE

@@ -13,8 +13,10 @@ lbond_pa vpa_board vpa_bond 1n
 rbond_pa vpa_bond vdd_pa 0.5
 lbond_vss vss vss_bond 1n
 rbond_vss vss_bond 0 0.5
-cpad_vdd vdd vss 0.2p     $ estimated pad and ESD
-cpad_pa vdd_pa vss 0.2p   $ estimated pad and ESD
+lbond_vss_pa vss_pa vss_pa_bond 1n   $ the stage's own ground pad
+rbond_vss_pa vss_pa_bond 0 0.5
+cpad_vdd vdd vss 0.2p        $ estimated pad and ESD
+cpad_pa vdd_pa vss_pa 0.2p   $ estimated pad and ESD
 vbench vbench 0 {vdd}     $ bench cells
 
 * STAGE ON, CODE 15, CALIBRATION OFF
@@ -38,12 +40,12 @@ vrf rf_src 0 pulse(0 0.3 20n 0.2n 0.2n 1n 1u)
 rrf rf_src rf_in 50
 
 * CORE
-xanalog vdd vdd_pa vss rf_in rf_out pulse cal_on bias_on code code code code
+xanalog vdd vdd_pa vss vss_pa rf_in rf_out pulse cal_on bias_on code code code code
 + comp_clk vcal_cm vcal_ref comp_out bias_on harko_analog
 rant rf_out 0 50
 
 .tran 10p 200n 0 10p
-.save v(rf_out) v(rf_src) v(vdd) v(vdd_pa) v(vss) v(xanalog.drv) v(xanalog.drain)
+.save v(rf_out) v(rf_src) v(vdd) v(vdd_pa) v(vss) v(vss_pa) v(xanalog.drv) v(xanalog.drain)
 + v(xanalog.xdriver.in) v(xanalog.xdriver.x1) v(xanalog.xdriver.x3)
 
 .control

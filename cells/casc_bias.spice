@@ -59,7 +59,7 @@ Xnb_diode nb_drain nb vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68
 * REPLICA UNIT
 * One finger of the unit at its current density, switch on and cascode gate at vcasc. Its drain
 * (sense) rises when the replica draws less than the reference, so vcasc is pulled up until
-* it draws exactly that. At the slow corner it never does, and vcasc goes to vdd.
+* it draws exactly that. At the slow corner vcasc settles about 55 mV under vdd (1.025 V).
 Xrep_hold sense run rep_drain vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xrep_cascode rep_drain vcasc rep_mid vss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.11p ad=1.11p ps=6.74u pd=6.74u
 Xrep_switch rep_mid run vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -1,4 +1,4 @@
-.subckt harko_analog vdd vdd_pa vss rf_in rf_out pulse cal_on bias_on code3 code2 code1 code0
+.subckt harko_analog vdd vdd_pa vss vss_pa rf_in rf_out pulse cal_on bias_on code3 code2 code1 code0
 + comp_clk vcal_cm vcal_ref comp_out en
 
 * STAGE ENABLE
@@ -12,22 +12,26 @@ xon_n on on_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u 
 cwire_on on vss 15f   $ estimated wire, driver and stage enables
 
 * RF PATH
+* The stage, its gate drivers and the match return to vss_pa, a ground pad of their own. With one
+* ground pad for all, the stage's current lifted the driver's ground through the bond, and at ff,
+* 1.32 V, -40 C the driver's self-biased first inverter turned that into a 1.1 GHz oscillation with
+* no carrier (quiet bench, doc/failures.rst).
 xdriver rf_in on bias_on drv vdd vss pa_driver
 * The stage's enable port takes on, so each pulse switches the cascode gates between 0 and vcasc.
 * casc_bias restores vcasc from its hold node after the 1.3 pC that every pulse start takes.
-xstage drain drv on code3 code2 code1 code0 vcasc vdd vss pa_stage
+xstage drain drv on code3 code2 code1 code0 vcasc vdd vss_pa pa_stage
 xcasc_bias vcasc on en vdd vss casc_bias
 xinductor vdd_pa drain pa_inductor
-xmatch drain rf_out vss pa_match
-cwire_drain drain vss 20f   $ estimated wire, array drain to the pad
-cwire_rf rf_out vss 30f     $ estimated wire, antenna port
+xmatch drain rf_out vss_pa pa_match
+cwire_drain drain vss_pa 20f   $ estimated wire, array drain to the pad
+cwire_rf rf_out vss_pa 30f     $ estimated wire, antenna port
 
 * PAD AND PLATE LOADS
 * Estimates until the core is drawn: the drain leaves the core through a pad to the off-core
 * inductor, and C1's bottom plate (Metal5) sits on rf_out.
-cwire_drain_pad drain vss 100f   $ estimated, bond pad and ESD stack
-cwire_rf_pad rf_out vss 100f     $ estimated, bond pad and ESD stack
-cwire_rf_plate rf_out vss 80f    $ estimated, C1 bottom plate to substrate
+cwire_drain_pad drain vss_pa 100f   $ estimated, bond pad and ESD stack
+cwire_rf_pad rf_out vss_pa 100f     $ estimated, bond pad and ESD stack
+cwire_rf_plate rf_out vss_pa 80f    $ estimated, C1 bottom plate to substrate
 
 * CALIBRATION
 xbias cal_on ib_det ib_rep vdd vss cal_bias

@@ -4,8 +4,8 @@ Cascode bias
 ``casc_bias`` sets vcasc, the high level of the cascode gates casc[3:0], so that each unit carries
 the current of a replica unit fed from a reference current. The unit current then no longer follows
 the HV cascode's threshold, which moved it 2.6 times from slow to fast when the gates swung to vdd.
-At the slow corner the replica cannot reach its current even with its gate at vdd, and vcasc goes
-to vdd, which is where the units are sized.
+At the slow corner vcasc settles at 1.025 V, 55 mV under vdd (vcasc_start bench), and the units
+are sized for vcasc near vdd there.
 
 Design
 ------
@@ -134,6 +134,55 @@ The second attempt shows that a follower restores the charge in time. What it la
 that reaches vdd at slow and carries no systematic offset, for example a follower whose pass is
 the replica's own mirror, or a trim of the hold level against the replica. Until then both rows
 stay open with the figures of this cell.
+
+Start-up bench
+--------------
+
+The vcasc_startup row is read from its own short bench, ``benches/vcasc_start.sp``: the first
+200 ns of the vcasc bench (dead reservoir, en at 20 ns, the driver's bias_on at 200 ns, the stage
+off). Run at the three corners (``signoff sim signoff/harko.toml vcasc_start --corner
+tt,slow,fast``, working tree of this change) it gives 48.8, 24.9 and 61.8 ns at tt, slow and fast,
+the same as the vcasc bench of the sign-off of commit 96d2380, in about 2.5 minutes a run instead of
+17 to 20. The vcasc bench keeps recovery and ringing.
+
+Two slips were tried on copies of the cell against this bench (same command, patched copy):
+
+- The start-up kick on en instead of en_b: vcasc did not settle in the start window at tt and slow,
+  so the post stopped with an error instead of a figure, and 106.3 ns at fast.
+- The kick ten times smaller (1u by 1u): 102.0, 103.0 and 91.1 ns at tt, slow and fast, still
+  within the row, because the weak start-up then starts the reference alone.
+
+Neither fails the row with a figure, so neither is the planted fault (the sign-off counts an error
+as no catch). The planted fault of the cell is described below.
+
+Planted fault
+-------------
+
+``tests/faults/replica_gate_on_vdd.patch`` ties the gate of the replica's cascode to vdd instead of
+vcasc, a one-net slip that opens the loop. The replica then draws a fixed current, so at tt and fast
+sense falls, the pass turns off and the bleeder pulls vcasc down. The fault is entered in
+``signoff/pa_stage.toml`` against its code-15 row, whose bench (the code-15 chain, 51 ns) is the
+shortest that carries casc_bias.
+
+Code step: attempts
+-------------------
+
+The code_step row (at most 1.4 dB between the codes around -4 dBm) missed at tt and fast in the
+sign-off of commit 96d2380 (1.47 and 1.51 dB, codes 5 and 6), because code-15 power there is 3.1 to
+3.4 dBm and -4 dBm falls low in the code range, where a step is large.
+
+1. Replica current 12 times the reference instead of 16 (``Xrep_src`` 12u), on a copy of the tree
+   (``signoff sim signoff/harko.toml code_step --corner tt,slow,fast`` and the same for carrier):
+   code_step 1.09, 0.73 and 1.12 dB at tt, slow and fast (codes 7 and 8 at tt and fast), and
+   code-15 power 1.21, -1.29 and 1.11 dBm, a spread of 2.5 dB. But code-15 power at slow fell from
+   -0.46 to -1.29 dBm, under the -1 dBm of pout_code15, so the loop is not at its top at slow and
+   the replica's ratio moves slow as well. Not kept.
+
+At 12 times the loop regulates at slow (slow power fell with the ratio), and at the same replica
+current the stage still gives 2.5 dB less at slow than at tt. Whether the loop is at its top at slow with 16 times is not known, because
+no bench saves the pass gate. If it is, a stronger pass lifts slow before the ratio is lowered. If
+not, the reference current itself must rise at slow and fall at fast, which the Vgs/R reference
+(-1 % at slow, -6 % at fast) does not do.
 
 Open items
 ----------

@@ -30,16 +30,16 @@ Review of the first cut
      - The replica runs at 3.2 times the detector's current density (``cells/replica.spice``), which
        flattens the trip over temperature and sets it 0.7 dB above the reference.
        vcal_ref - vcal_cm is 0.1995 V in every bench.
-     - row ``detector_trip`` at every corner (detector bench), ``calibrated_power`` (channel bench).
-       Both have no value at slow while the extracted driver is dead there (pending
-       ``detector_trip``, ``calibrated_power``).
+     - row ``detector_trip`` at every corner (detector bench), ``calibrated_power`` (channel bench),
+       both met in the sign-off of commit 96d2380.
    * - L2
      - The unit current moved 2.6 times from slow to fast, so at fast -4 dBm fell between codes 3 and
        4, 2.4 dB apart, and mismatch samples came within 0.22 dB of the lower limit.
      - high
      - ``casc_bias`` sets the cascode gates' high level from the cascode's own threshold.
-       Partly open: code 15 still moves 3.8 dB from slow to fast on the schematic against the 3 dB
-       aim (pending ``calibration_fast_step``).
+       Partly open: code 15 still moves 3.8 dB from slow to fast with the drawn cells extracted,
+       against the 3 dB aim (pending ``calibration_fast_step``), and ``code_step`` misses at tt and
+       fast (pending ``code_step``).
      - row ``code_step`` (code_step bench, which steps the code until two codes bracket -4 dBm). Mismatch rows ``calibrated_power_mismatch``,
        ``calibrated_power_mismatch_slow`` and ``calibrated_power_mismatch_fast``.
    * - L3
@@ -48,9 +48,11 @@ Review of the first cut
      - high
      - The units are sized at ss, 1.08 V, -40 C with the drain's layout loads, and the stage and the
        driver are drawn and extracted. Estimated pad and plate capacitances sit on the drain and on
-       rf_out in ``harko_analog``. Open: the extracted driver does not switch at slow.
-     - ``pout_code15`` on the extracted cells in both configurations, open (pending
-       ``pout_code15`` and ``pa_stage:spec:pout_code15``).
+       rf_out in ``harko_analog``. The extracted driver was dead at slow in the sign-off of commit
+       9e7c038 and was mended (``failures.rst``). Open: -2.24 dBm at the crossing ss, 1.08 V, 85 C
+       (pending ``crossing_slow_hot_power``).
+     - ``pout_code15`` on the extracted cells in both configurations, met at the three corners in
+       the sign-off of commit 96d2380 (-0.46 dBm at slow).
    * - L4
      - The calib bench preset the latch to 0 and read it 4 ns after the strobe, so at slow code 10
        was kept with the detector 9.95 mV above the replica.
@@ -73,8 +75,10 @@ Review of the first cut
        -277 dBm was the simulator's floor.
      - medium
      - Supplies and ground come through bond wires and pads, and the kick carries the driver through
-       its trip point (``benches/quiet.sp``).
-     - row ``driver_stability``
+       its trip point (``benches/quiet.sp``). At the crossing ff, 1.32 V, -40 C this bench showed a
+       1.1 GHz loop through the shared ground bond; the stage now has a ground pad of its own
+       (S1 below).
+     - rows ``driver_stability`` and ``driver_stability_cold``
    * - L7
      - The ratings saw one turn-off phase, while at fast a later phase put 48 mV more on the driver.
        The HV card's safe-operating figure is 3.0 V, not 3.3 V.
@@ -104,8 +108,8 @@ Review of the first cut
      - Enable to first pulse took 1843 ns at slow, with no spare reference period.
      - medium
      - A project row keeps one reference period clear of the 2 us limit.
-     - rows ``enable_to_pulse`` and ``enable_margin`` (1672.6 ns at tt), open at slow while the
-       extracted driver is dead (pending ``enable_margin``)
+     - rows ``enable_to_pulse`` and ``enable_margin``, 1671 to 1696 ns over the corners in the
+       sign-off of commit 96d2380
    * - L12
      - The comparator's 3.3 to 3.5 mV offset sigma came from 20 samples of an uncommitted deck.
      - medium
@@ -117,8 +121,7 @@ Review of the first cut
      - medium
      - 20 samples at slow as well, and the margin of every decision is printed.
      - rows ``calibrated_power_mismatch``, ``calibrated_power_mismatch_slow`` and
-       ``calibrated_power_mismatch_fast``; slow is open while the extracted driver is dead there
-       (pending ``calibrated_power_mismatch_slow``)
+       ``calibrated_power_mismatch_fast``, all met in the sign-off of commit 96d2380
    * - L14
      - The clock-gated logic's leakage was not in the standby figure, and nothing said so.
      - low
@@ -270,3 +273,30 @@ work. A second reading added R1 to R4.
      - The trials of bits 2 and 1 get one extra settle cycle each (83 + 167 ns).
      - detector bench, rows ``detector_settle_down``, ``detector_settle_up`` and
        ``detector_ripple``
+
+Changes after the review
+------------------------
+
+A change to the plan gets a case of its own here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 31 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in this repository
+     - Covered by
+   * - S1
+     - At the crossing ff, 1.32 V, -40 C the quiet bench held 0.68 dBm with no carrier: the stage's
+       current lifted the one ground pad through its bond, and the driver's self-biased first
+       inverter, whose input is held to the board's ground, closed a loop at 1.1 GHz.
+     - high
+     - ``harko_analog`` and ``harko_core`` get a port ``vss_pa``, a ground pad of the stage's own:
+       the stage with its gate drivers, the match and the RF pad loads return to it. The driver,
+       casc_bias and the calibration stay on vss. The quiet bench brings vss_pa in through its own
+       1 nH and 0.5 ohm; the other benches tie both grounds to the bench's ground. This adds a pin
+       to the ports of the plan.
+     - rows ``driver_stability`` and ``driver_stability_cold`` (quiet bench at fast with -40 C)
+

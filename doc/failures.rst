@@ -176,7 +176,10 @@ Divider bench stalled at the looser tolerance
 - Cause: not traced further. The same deck ran every corner at reltol 1e-4 without a stall. Series
   resistors on its sources made the slow corner take about nine minutes instead of one (``signoff sim``
   of the divider at slow), so they were taken out again.
-- Fix: the divider deck sets reltol 1e-4 for itself, which costs about a minute a run.
+- Fix: the divider deck sets its own reltol. At 1e-4 it stalled again at the crossing ff, 1.08 V,
+  85 C (603.6 ns, same buffer), so it is now 1e-5, which ran that corner without a stall in 179 s
+  (scratch copy of the deck, ``signoff sim signoff/crossings/harko.toml``). The case is kept as the
+  row divider_ratios_fast_low.
 
 Drawn driver dead at the slow corner
 ------------------------------------
@@ -211,3 +214,55 @@ Code lines kicked over vdd in the drawn stage
 - Fix: the stage's layout script puts the code tracks together at one end of each channel, next
   to the NAND stack nodes and vcasc, and their Metal4 columns first. Code to casc_b coupling is now
   under 4 fF.
+
+The driver rings through the bond wires at fast and cold
+--------------------------------------------------------
+
+- Seen at the crossing fast_cold_high (ff, 1.32 V, -40 C, passives bcs) in the quiet bench
+  (``make crossings`` on a clone of commit ead46eb): after the kick the output held 0.68 dBm
+  with no carrier, against -40 dBm (driver_stability). x1 swung 0.37 to 0.87 V at 1.10 GHz while the
+  driver's input stayed within 11 mV, and vdd inside the bonds swung 1.23 to 1.41 V. The other four
+  crossings and the three sign-off corners give -126 dBm or less.
+- Cause: a loop through the ground bond. The stage's current lifts the core's vss through 1 nH, the
+  self-biased first inverter sits at its trip point with its input held to the board's ground by the
+  coupling capacitor and the 50 ohm source, so it amplifies the lift, and three inversions later drv
+  turns the stage off. Scratch runs of the same bench at the same corner: with the bonds cut to 1 pH
+  the output was -157 dBm; with the schematic driver instead of the extracted one it was still
+  -2.69 dBm, so the layout is not the cause; an ideal 40 pF from vdd to vss gave 1.10 dBm, 40 pF from
+  vdd_pa to vss -4.66 dBm, and both -3.82 dBm.
+- Fix: the stage, its gate drivers, the match and the RF pad loads return to a ground pad of their
+  own, vss_pa, while the driver, casc_bias and the calibration stay on vss. With vss_pa through its
+  own 1 nH and 0.5 ohm the quiet bench gives -168.9 dBm at that corner (``signoff sim
+  signoff/harko.toml quiet --corner fast --at temp=-40``), and the case is kept as the row
+  driver_stability_cold. A decoupling capacitor alone did not break the loop.
+
+Code-15 power under the limit at slow and hot
+---------------------------------------------
+
+- Seen at the crossing slow_hot (ss, 1.08 V, 85 C, passives wcs) in the carrier bench (``make
+  crossings`` on a clone of commit ead46eb): -2.24 dBm at code 15 against -1 dBm (pout_code15), with
+  drain efficiency 22.1 %. At the slow corner of the sign-off (ss, 1.08 V, -40 C) it is -0.46 dBm.
+- Cause: the units are sized at the slow, cold corner, as the specification asks, and casc_bias
+  already holds vcasc near its top at slow, so nothing is left to make up the mobility that the
+  switches and cascodes lose at 85 C.
+- Fix: none yet; listed in ``signoff/pending`` (crossing_slow_hot_power). It needs more unit width,
+  which changes the drawn stage, or a vcasc above vdd.
+
+Pulses at fast start 2.6 dB high
+--------------------------------
+
+- Seen by reading the channel runs of the sign-off of commit 96d2380 (``channel.raw`` at slow, tt and
+  fast, envelope over each carrier period): each data pulse at fast started at 302 mV against 225 mV
+  settled, 2.6 dB high, and stayed more than 0.5 dB off for 38 to 39 ns of its 162 ns. At tt the
+  start was 0.9 dB high for 24 to 25 ns, and at slow 0.05 dB.
+- Cause: not found yet. What was read: the stage's supply current follows the envelope (3.08 mA a
+  carrier period 9 ns into the pulse at fast, against 2.31 mA settled, channel bench), so the stage
+  itself draws more at a pulse start. The pulse bench at code 15 shows the same at fast (583 mV
+  against 499 mV settled, +1.3 dB) and at tt (+0.5 dB). There the driver's input moves by less
+  than 25 mV through the pulse, and the vcasc bench shows vcasc dipping 7.6 % at a pulse start at
+  fast, not rising, with the level held between pulses within 0.05 % of the continuous-wave level.
+  Neither explains the overshoot alone; the feed inductor's current ramp at a pulse start and the
+  cascode gates (casc[k], behind the gate drivers, not vcasc itself) are the next places to look.
+- Fix: none yet. The calibration reads the settled part of each trial, so the calibrated power is
+  the settled power, and the pulse energy at fast is the higher for the overshoot. Listed in
+  ``signoff/pending`` (pulse_start_overshoot).

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from harko import measure
-from harko.post import code_step, vcasc
+from harko.post import code_step, vcasc, vcasc_start
 
 FREQ = 922e6
 VDD = 1.2
@@ -52,6 +52,27 @@ def test_vcasc_figures_of_known_settling():
     assert result["ring_count"] == 0
     assert result["on_ua"] == pytest.approx(300.0, rel=1e-3)
     assert result["idle_ua"] == pytest.approx(4.0, rel=1e-3)
+
+
+def test_vcasc_start_figures_of_known_settling():
+    plot = _vcasc_plot()
+    keep = plot["time"] <= 200e-9
+    result = vcasc_start.figures({name: values[keep] for name, values in plot.items()})
+    # the same exponential as above, read against its own mean from 130 to 175 ns after en
+    started = 1.0 - 20e-9 * (math.exp(-130 / 20) - math.exp(-175 / 20)) / 45e-9
+    start = -20 * math.log(1.0 - started / 1.005)
+    assert start <= result["t_start_ns"] <= start + 1.6 * 1e9 / FREQ
+    assert result["vcasc_started_v"] == pytest.approx(started, abs=1e-4)
+    assert result["start_ua"] == pytest.approx(4.0, rel=1e-3)
+
+
+def test_vcasc_start_fails_when_vcasc_never_settles():
+    t = np.arange(0.0, 200e-9, 50e-12)
+    en = np.where(t >= 20e-9, VDD, 0.0)
+    ramp = np.where(t >= 20e-9, (t - 20e-9) / 180e-9, 0.0)   # still rising through the window
+    plot = {"time": t, "v(vcasc)": ramp, "v(en)": en, "i(vbias_sup)": np.full_like(t, -4e-6)}
+    with pytest.raises(measure.MeasureError):
+        vcasc_start.figures(plot)
 
 
 def test_vcasc_error_sign_and_size():

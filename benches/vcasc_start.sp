@@ -1,0 +1,58 @@
+HARKO cascode bias with the gate drivers and cascode gates as its load: start-up from en alone
+.include $ROOT/cells/pa_stage.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* SUPPLIES
+* casc_bias has its own source so that its current is measured apart
+vdd vdd 0 {vdd}
+vbias_sup vdd_bias 0 {vdd}
+vpa vdd_pa 0 {vdd}
+vbench vbench 0 {vdd}   $ bench cells
+
+* SEQUENCE
+* The first 200 ns of the vcasc bench: en rises at 20 ns with a dead reservoir, and the driver's
+* bias_on follows at 200 ns as it would after the synchroniser. The stage stays off, so vcasc is
+* read while casc_bias's start window still runs (150 to 195 ns), as in the vcasc bench.
+ven_src en_src 0 pwl(0 0 20n 0 20.5n {vdd})
+ren_src en_src en_in 1k
+xen_buf en en_in vbench 0 sg13g2_buf_1
+vbias_src bias_src 0 pwl(0 0 200n 0 200.5n {vdd})
+rbias_src bias_src bias_in 1k
+xbias_buf bias_on bias_in vbench 0 sg13g2_buf_1
+xtie_on_lo on_lo vbench 0 sg13g2_tielo
+xon_buf on on_lo vbench 0 sg13g2_buf_2
+xtie3 code3 vbench 0 sg13g2_tielo
+xtie2 code2 vbench 0 sg13g2_tiehi
+xtie1 code1 vbench 0 sg13g2_tiehi
+xtie0 code0 vbench 0 sg13g2_tiehi
+
+* CARRIER AND ANTENNA
+vrf rf_src 0 sin(0 0.4 922meg)
+rrf rf_src rf_in 50
+rant rf_out 0 50
+
+* RF PATH
+* The stage's enable port takes on, as in harko_analog. It stays low here, so the cascode gates
+* rest at 0 and the reservoir carries only the gate drivers' junctions.
+xdriver rf_in on bias_on drv vdd 0 pa_driver
+xstage drain drv on code3 code2 code1 code0 vcasc vdd 0 pa_stage
+xcasc_bias vcasc on en vdd_bias 0 casc_bias
+xinductor vdd_pa drain pa_inductor
+xmatch drain rf_out 0 pa_match
+cwire_drain drain 0 20f   $ estimated wire, array drain to the pad
+cwire_drain_pad drain 0 100f   $ estimated, bond pad and ESD stack
+cwire_rf rf_out 0 30f   $ estimated wire
+cwire_rf_pad rf_out 0 100f   $ estimated, bond pad and ESD stack
+cwire_rf_plate rf_out 0 80f   $ estimated, C1 bottom plate to substrate
+
+* DEAD RESERVOIR
+.ic v(vcasc)=0
+
+.tran 20p 200n 0 20p
+.save v(vcasc) v(en) i(vbias_sup)
+
+.control
+run
+write vcasc_start.raw
+.endc
+.end

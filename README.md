@@ -23,6 +23,20 @@ ngspice through d_cosim.
  vcal_ref ----[replica]--------srep---+     ^ comp_clk          code, cal_on, bias_on, div_run, comp_clk, ready
 ```
 
+## Supplies and grounds
+
+| Port | Use |
+|---|---|
+| vdd | driver, divider, calibration, casc_bias and the stage's cascode gate drivers |
+| vdd_pa | the stage's drain supply through the off-core `pa_inductor` |
+| vss | ground of the driver, casc_bias, the detector, the replica, the comparator and the divider |
+| vss_pa | ground of the switching stage, its gate drivers and the match, on a pad and bond of its own |
+
+The two grounds must not share a bond. With one ground pad the stage's current lifted the driver's
+ground, and the driver oscillated at 1.1 GHz with no carrier at ff, 1.32 V, -40 C
+(`doc/failures.rst`). The SoC must join vss and vss_pa with anti-parallel ESD diodes, because thin
+gate oxides (drv, on and the code lines into the stage) sit across the split.
+
 ## Results
 
 Figures from `signoff run signoff/harko.toml` in `.ci/run` on a clean clone of commit 96d2380. The
@@ -97,7 +111,7 @@ environment in `build/venv` with the packages of `requirements.txt`):
 | `make crossings` | Each block's shortest bench at the five crossing corners of `signoff/crossings/harko.toml`, outside CI |
 
 `make signoff` runs the whole sign-off, and `.ci/run` does what CI does: it runs the models
-configuration on all but two cores and the two drawn cells' configurations beside it on the other two.
+configuration on every core, with the two drawn cells' configurations beside it on two more jobs.
 
 ## Layout of the repository
 
