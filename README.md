@@ -35,7 +35,10 @@ ngspice through d_cosim.
 The two grounds must not share a bond. With one ground pad the stage's current lifted the driver's
 ground, and the driver oscillated at 1.1 GHz with no carrier at ff, 1.32 V, -40 C
 (`doc/failures.rst`). The SoC must join vss and vss_pa with anti-parallel ESD diodes, because thin
-gate oxides (drv, on and the code lines into the stage) sit across the split.
+gate oxides (drv, on and the code lines into the stage) sit across the split. Both drawn cells tie
+the substrate to their own ground, so the substrate joins the two grounds through its resistance.
+The quiet bench stayed stable with 10 ohm between them and with the two bonds coupled at k = 0.5
+(`doc/crossings.rst`).
 
 ## Results
 
