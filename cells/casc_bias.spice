@@ -45,7 +45,7 @@ Xkick en_b pref cap_cmim w=10u l=10u   $ 0.15 pF, pulls pref down as en rises, f
 * GATED MIRRORS
 * Switched at their drains, so that a pulse start does not kick pref. Source switching moved the
 * reference by 15 % for 40 ns at each pulse.
-Xrep_src rep_out pref vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u   $ 16 times the reference, the replica's current
+Xrep_src rep_out pref vdd vdd sg13_lv_pmos w=14u l=0.5u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u   $ 14 times the reference: code 15 near 2.4 dBm at tt and fast, so -4 dBm falls at codes 6 and 7 or higher
 Xrep_gate sense run rep_out vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 Xrep_gate_p sense run_b rep_out vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ lets sense reach vdd at the slow corner
 Xmid_src mid_out pref vdd vdd sg13_lv_pmos w=8.5u l=0.5u as=2.89p ad=2.89p ps=17.68u pd=17.68u
@@ -59,7 +59,8 @@ Xnb_diode nb_drain nb vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68
 * REPLICA UNIT
 * One finger of the unit at its current density, switch on and cascode gate at vcasc. Its drain
 * (sense) rises when the replica draws less than the reference, so vcasc is pulled up until
-* it draws exactly that. At the slow corner vcasc settles about 55 mV under vdd (1.025 V).
+* it draws exactly that. At the slow corner the loop runs out of pull-up and vcasc settles about
+* 50 mV under vdd (1.031 V).
 Xrep_hold sense run rep_drain vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xrep_cascode rep_drain vcasc rep_mid vss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.11p ad=1.11p ps=6.74u pd=6.74u
 Xrep_switch rep_mid run vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -71,9 +72,9 @@ Xsense_r sense sense_ref vss rppd w=0.5u l=60u   $ 40 kohm, sets the loop gain f
 * current that the running stage couples into the cascode gates, or the loop loses hold of vcasc.
 Xcs pa sense cs_source vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xcs_gate cs_source run vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xload pa pa vdd vdd sg13_lv_pmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u
-Xpass pass_drain pa vdd vdd sg13_lv_pmos w=48u l=0.5u ng=6 as=11.5p ad=9.12p ps=66.88u pd=50.28u
-Xpass_gate vcasc run_b pass_drain vdd sg13_lv_pmos w=48u l=0.13u ng=6 as=11.5p ad=9.12p ps=66.88u pd=50.28u
+Xload pa pa vdd vdd sg13_lv_pmos w=48u l=0.5u ng=6 as=11.5p ad=9.12p ps=66.88u pd=50.28u   $ a third of the pass, so the pass still gives three times Xcs's current at balance
+Xpass pass_drain pa vdd vdd sg13_lv_pmos w=144u l=0.5u ng=18 as=29.76p ad=27.36p ps=167.44u pd=150.84u   $ wide, so that at slow, where the loop runs out of pull-up, vcasc comes within about 50 mV of vdd
+Xpass_gate vcasc run_b pass_drain vdd sg13_lv_pmos w=144u l=0.13u ng=18 as=29.76p ad=27.36p ps=167.44u pd=150.84u   $ as wide as the pass, a few mV
 Xbleed bleed_drain nb vss vss sg13_lv_nmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 Xbleed_gate vcasc run bleed_drain vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 

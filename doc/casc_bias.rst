@@ -4,8 +4,8 @@ Cascode bias
 ``casc_bias`` sets vcasc, the high level of the cascode gates casc[3:0], so that each unit carries
 the current of a replica unit fed from a reference current. The unit current then no longer follows
 the HV cascode's threshold, which moved it 2.6 times from slow to fast when the gates swung to vdd.
-At the slow corner vcasc settles at 1.025 V, 55 mV under vdd (vcasc_start bench), and the units
-are sized for vcasc near vdd there.
+At the slow corner the loop runs out of pull-up and vcasc settles at 1.031 V, 49 mV under vdd
+(vcasc_start bench), and the units are sized for vcasc near vdd there.
 
 Design
 ------
@@ -18,8 +18,8 @@ The cell has five parts:
   switched at their drains while the rest of the cell sleeps.
 - The replica: one finger of the unit (3 um HV cascode over a 1 um LV switch that is on), with
   its gate at vcasc. Its drain (sense) rises when it draws less than the reference.
-- A common-source stage (Xcs) that drives a PMOS mirror into vcasc (the pass), against a fixed
-  bleeder. Xcs is matched to the sense_ref diode, and a 40 kohm resistor ties sense to sense_ref,
+- A common-source stage (Xcs) that drives a PMOS mirror (a 48u diode into a 144u pass) into vcasc,
+  against a fixed bleeder. Xcs is matched to the sense_ref diode, and a 40 kohm resistor ties sense to sense_ref,
   so the only high-impedance node of the loop is vcasc itself.
 - A reservoir of 16 thick-oxide MOS gates on vcasc, about 16 pF.
 
@@ -179,19 +179,70 @@ sign-off of commit 96d2380 (1.47 and 1.51 dB, codes 5 and 6), because code-15 po
    the replica's ratio moves slow as well. Not kept.
 
 At 12 times the loop regulates at slow (slow power fell with the ratio), and at the same replica
-current the stage still gives 2.5 dB less at slow than at tt. Whether the loop is at its top at slow with 16 times is not known, because
-no bench saves the pass gate. If it is, a stronger pass lifts slow before the ratio is lowered. If
-not, the reference current itself must rise at slow and fall at fast, which the Vgs/R reference
-(-1 % at slow, -6 % at fast) does not do.
+current the stage gives 2.5 dB less at slow than at tt.
+
+2. The loop's nodes first. A copy of the code_step bench held code 15 and saved vcasc, sense,
+   sense_ref, the pass gate pa and the pass's drain (scratch copy, ``signoff sim
+   signoff/harko.toml code_step --corner C`` for C = slow, tt, fast, extracted driver and stage).
+   With 16 times and the 48u pass, slow gave -0.45 dBm with vcasc at 1.025 V, sense 253 mV over
+   sense_ref and pa at 0.325 V: the pass was fully on and still dropped 47 mV, so at slow the loop
+   was at its top. At tt and fast it regulated (3.07 and 3.35 dBm, sense within 50 mV of
+   sense_ref). Variants on the same copy, code-15 power at slow, tt and fast in dBm:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Variant
+        - slow
+        - tt
+        - fast
+      * - 16 times, 48u pass and 16u diode (the cell before)
+        - -0.45
+        - 3.07
+        - 3.35
+      * - 16 times, 144u pass, 16u diode
+        - 0.73
+        - 3.68
+        - 4.78
+      * - 16 times, 144u pass, 48u diode
+        - 0.16
+        - 3.15
+        - 3.34
+      * - the same with Xcs and the sense_ref diode at 8u
+        - 0.56
+        - 3.43
+        - 4.15
+      * - 14 times, 48u pass and 16u diode
+        - -0.74
+        - 2.32
+        - 2.38
+      * - 14 times, 144u pass, 48u diode (kept)
+        - -0.20
+        - 2.36
+        - 2.36
+
+   A wider pass alone gives nine times Xcs's current at balance, so at tt and fast sense must fall
+   under sense_ref, the replica's drain goes lower, the replica draws less at a given vcasc and the
+   loop settles higher. Widening the diode with it keeps the balance, and the wider pass still
+   lifts vcasc at slow, where the loop is at its top. Moving sense_ref lower (8u diode and Xcs)
+   had the same effect as the unbalanced pass. With 14 times, code 15 at tt and fast falls to
+   about 2.4 dBm, and the wider pass holds slow 0.5 dB above the plain 14 times.
+
+   On the kept cell (``signoff sim signoff/harko.toml carrier code_step --corner tt,slow,fast``,
+   working tree of this change): code_step 1.24, 0.92 and 1.26 dB at tt, slow and fast (codes 6 and
+   7 at tt and fast, 8 and 9 at slow), code-15 power -0.21, 2.36 and 2.37 dBm at slow, tt and fast,
+   a spread of 2.6 dB, drain efficiency 29.9 to 35.0 %, LV devices at most 1.43 V and HV devices
+   at most 2.51 V. The vcasc bench on the same tree gave start-up 16.3 to 56.4 ns and recovery
+   3.15 %, 0.11 % and 7.19 % at tt, slow and fast (2.52 %, 0.25 % and 6.82 % before), with one
+   crossing of the continuous-wave value at tt and 5.7 % of overshoot there. Kept.
 
 Open items
 ----------
 
-- Code-15 power with the drawn driver and stage extracted is -0.48, 3.06 and 3.35 dBm at slow, tt
-  and fast (``signoff sim signoff/harko.toml carrier --corner tt,slow,fast`` on the working tree
-  with this cell and the resized driver), a spread of 3.8 dB against the 3 dB aim. At slow the
-  loop is not saturated: vcasc sits near 1.02 V instead of vdd, because the bleeder and the current
-  that the stage couples into the cascode gates need more pull-up than the pass gives.
+- At slow the loop is still at its top: vcasc sits 49 mV under vdd, because the bleeder and the
+  current that the stage couples into the cascode gates need more pull-up than the pass gives
+  there. Code 15 at slow has 0.8 dB over pout_code15 at the sign-off corner, and none at the
+  crossing slow_hot (``crossings.rst``).
 - The reference runs whenever en is high, 10.2 uA between pulses at fast (vcasc bench at fast),
   where the plan has casc_bias draw nothing between pulses.
 - At tt and fast the bleeder (about 120 uA) is only just larger than the coupled current. With

@@ -266,3 +266,17 @@ Pulses at fast start 2.6 dB high
 - Fix: none yet. The calibration reads the settled part of each trial, so the calibrated power is
   the settled power, and the pulse energy at fast is the higher for the overshoot. Listed in
   ``signoff/pending`` (pulse_start_overshoot).
+
+Code step over 1.4 dB at tt and fast
+------------------------------------
+
+- Seen in the sign-off of commit 96d2380 (code_step bench): 1.47 dB at tt and 1.51 dB at fast
+  between codes 5 and 6, against 1.4 dB.
+- Cause: code-15 power was 3.1 to 3.4 dBm at tt and fast, so -4 dBm fell low in the code range,
+  where one code is a large step. At slow the loop of casc_bias was at its top (the pass fully on
+  and 47 mV under vdd), so lowering the replica's ratio alone took slow under pout_code15
+  (``casc_bias.rst``, code step attempts 1 and 2).
+- Fix: the replica at 14 times the reference, and the pass and its diode three times wider, so
+  that slow keeps its level while tt and fast fall to about 2.4 dBm. code_step gave 1.24, 0.92 and
+  1.26 dB at tt, slow and fast, and code-15 power -0.21 dBm at slow (``signoff sim
+  signoff/harko.toml carrier code_step --corner tt,slow,fast`` on the working tree of the fix).
