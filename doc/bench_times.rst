@@ -414,6 +414,22 @@ best, and these would have to go:
 
 Even with all of these, the channel run stays the floor at 12.5 to 14 minutes a run.
 
+Sign-off of commit d605542
+--------------------------
+
+``.ci/run`` on a clean clone of commit d605542 with an empty HOME took 57.6 minutes, 3432 s of it
+the sign-off, with the models configuration on all 8 cores and the drawn cells' configurations on
+2 jobs each beside it (table in the README; two scratch simulations ran beside it for its first 4
+and 6 minutes). The same on commit 96d2380, with the models configuration on six cores, took
+6118 s. The runs took 409 CPU-minutes in all, against about 284 estimated above: calib took 128
+and the channel 89, and the vcasc, detector and carrier benches 26 to 38 each.
+
+The channel runs took 1658 to 1872 s, so one channel run alone is near 30 minutes, and CI's aim of
+30 minutes for the whole ``.ci/run`` cannot be met without a shorter channel deck, whatever the
+number of cores. Three attempts at the CI time are recorded: shorter benches (96d2380, 6118 s),
+all cores to the models configuration with the drawn cells beside it (d210299, cut off before it
+ended) and the same on d605542 (3432 s). ``ci_time`` stays in ``signoff/pending``.
+
 Design failures
 ---------------
 

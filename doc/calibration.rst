@@ -40,8 +40,8 @@ The circuit:
 
 - The detector follower is 36u/0.8u (W/L 45) on 2 uA, so its average inversion coefficient is
   about 0.05. Cac is 3.7 pF, so the gate keeps 98 % of the carrier.
-- The replica is two 22.5u/0.8u devices in series, which act as one device of twice the length.
-  Its density is 45 / 14.1 = 3.2 times the detector's, on the same 2 uA.
+- The replica is two 21.65u/0.8u devices in series, which act as one device of twice the length.
+  Its density is 45 / 13.5 = 3.3 times the detector's, on the same 2 uA.
 - cal_bias feeds both from two units each of one mirror, so the two currents match.
 
 Equal currents matter more than the ratio suggests. The StrongARM's input pair takes and returns
@@ -59,7 +59,13 @@ We measured the ratio rather than taking it from the formula. Figures on the sta
 cells, because casc_bias was not in the tree yet. On that stage, at
 tt, the trip was 179.4 mV at K = 5.5, 194.9 mV at K = 4.5 and 214.4 mV at K = 3.4. At K = 3.4 it
 moved 2.1 mV from -40 to 85 C (215.4, 214.4 and 213.3 mV), slightly falling with temperature, so
-the final K of 3.2 is closer to the 3.7 of the formula and flatter still.
+K of 3.2 was closer to the 3.7 of the formula and flatter still. After casc_bias moved to a replica
+at 14 times (commit d605542), K = 3.2 put the trip at 219.8 mV at slow, 0.2 mV under the row, and
+at 222.2 mV at the crossing ff, 1.08 V, 85 C. K = 3.35 (21.5u, detector bench on a scratch copy of
+d605542 at tt, slow, fast and three crossings) gave 214.3, 216.5 and 215.5 mV at tt, slow and fast,
+219.3 mV at ff, 1.08 V, 85 C, but 212.1 mV at ff with passives wcs, under the row's 212.4 mV. The
+trip moved 2.9 mV at the first crossing and 4.8 mV at the second for 1 um of replica width, so
+21.65u (K = 3.3) sits between the two limits.
 
 Detector trip
 -------------

@@ -68,8 +68,8 @@ at every corner.
 Results
 -------
 
-Carrier bench (``signoff sim signoff/harko.toml carrier --corner tt,slow,fast``, schematic with
-the pad and plate estimates, 40 kohm sense resistor for slow and fast, 20 kohm for tt):
+Carrier bench in ``.ci/run`` of commit d605542 (the drawn driver and stage extracted, this cell
+on its schematic):
 
 .. list-table::
    :header-rows: 1
@@ -79,27 +79,28 @@ the pad and plate estimates, 40 kohm sense resistor for slow and fast, 20 kohm f
      - tt
      - fast
    * - Output power, code 15 (dBm)
-     - -0.61
-     - 2.87
-     - 3.22
+     - -0.21
+     - 2.36
+     - 2.37
    * - Output power, code 1 (dBm)
-     - -22.49
-     - -18.70
-     - -18.80
+     - -22.04
+     - -19.35
+     - -19.77
    * - Drain efficiency, code 15 (%)
-     - 29.0
-     - 37.8
-     - 33.6
+     - 29.9
+     - 35.0
+     - 30.1
    * - Largest LV pair voltage (V)
-     - 1.27
-     - 1.37
-     - 1.44
+     - 1.22
+     - 1.31
+     - 1.43
    * - Largest HV pair voltage (V)
-     - 1.73
-     - 2.29
-     - 2.63
+     - 1.78
+     - 2.27
+     - 2.51
 
-The tt column was run with the 20 kohm resistor and has not been rerun with 40 kohm.
+The vcasc bench of the same run: vcasc at 1.031, 1.048 and 0.989 V at slow, tt and fast, 301 to
+319 uA drawn while the stage is on and 9.1 to 10.5 uA between pulses.
 
 Attempts on start-up and pulse-start recovery
 ---------------------------------------------
@@ -143,7 +144,8 @@ The vcasc_startup row is read from its own short bench, ``benches/vcasc_start.sp
 off). Run at the three corners (``signoff sim signoff/harko.toml vcasc_start --corner
 tt,slow,fast``, working tree of this change) it gives 48.8, 24.9 and 61.8 ns at tt, slow and fast,
 the same as the vcasc bench of the sign-off of commit 96d2380, in about 2.5 minutes a run instead of
-17 to 20. The vcasc bench keeps recovery and ringing.
+17 to 20. The vcasc bench keeps recovery and ringing. With the replica at 14 times the bench gives
+41.2, 16.3 and 56.4 ns (``.ci/run`` of commit d605542, 73 to 77 s a run).
 
 Two slips were tried on copies of the cell against this bench (same command, patched copy):
 
@@ -229,10 +231,10 @@ current the stage gives 2.5 dB less at slow than at tt.
    about 2.4 dBm, and the wider pass holds slow 0.5 dB above the plain 14 times.
 
    On the kept cell (``signoff sim signoff/harko.toml carrier code_step --corner tt,slow,fast``,
-   working tree of this change): code_step 1.24, 0.92 and 1.26 dB at tt, slow and fast (codes 6 and
+   working tree of commit d605542, and the same figures in its ``.ci/run``): code_step 1.24, 0.92 and 1.26 dB at tt, slow and fast (codes 6 and
    7 at tt and fast, 8 and 9 at slow), code-15 power -0.21, 2.36 and 2.37 dBm at slow, tt and fast,
    a spread of 2.6 dB, drain efficiency 29.9 to 35.0 %, LV devices at most 1.43 V and HV devices
-   at most 2.51 V. The vcasc bench on the same tree gave start-up 16.3 to 56.4 ns and recovery
+   at most 2.51 V. The vcasc bench of that ``.ci/run`` gave start-up 16.3 to 56.4 ns and recovery
    3.15 %, 0.11 % and 7.19 % at tt, slow and fast (2.52 %, 0.25 % and 6.82 % before), with one
    crossing of the continuous-wave value at tt and 5.7 % of overshoot there. Kept.
 

@@ -40,11 +40,19 @@ defined in ``signoff/crossings/harko.toml``:
      - 85
      - wcs
 
-The runs were made by ``make crossings`` on a clean clone of commit ead46eb, which runs
+Two sets of runs make the table. ``make crossings`` on a clean clone of commit ead46eb ran
 ``signoff sim signoff/crossings/harko.toml BENCH --corner`` with the five corners for the carrier,
-wakeup, quiet, vcasc, detector, comparator and divider benches. The driver and the stage are the
-extracted cells. The results follow, with each row's limit. The cells of that commit have one
-ground pad, so the quiet results below are from before the stage got its own (see the end).
+wakeup, quiet, vcasc, detector, comparator and divider benches. After casc_bias moved to a replica
+at 14 times the reference (commit d605542, ``casc_bias.rst``), the five benches that hold casc_bias
+were run again on that tree with::
+
+    signoff sim signoff/crossings/harko.toml carrier quiet vcasc detector --corner CROSSINGS -j 8
+    signoff sim signoff/crossings/harko.toml wakeup --corner CROSSINGS -j 5
+
+where CROSSINGS is slow_hot,fast_hot_low,fast_cold_high,slow_passives_bcs,fast_passives_wcs. The
+table gives those figures; the comparator and divider rows, whose benches hold no casc_bias, are
+from ead46eb. The driver and the stage are the extracted cells. The quiet runs of d605542 have the
+stage's own ground pad (see the end).
 
 Results
 -------
@@ -61,67 +69,74 @@ Results
      - fast_passives_wcs
    * - pout_code15 (carrier), dBm
      - at least -1
-     - **-2.24**
-     - 1.72
-     - 3.68
-     - -0.70
-     - 1.34
+     - **-1.59**
+     - 1.45
+     - 2.69
+     - -0.17
+     - 0.14
    * - drain_efficiency (carrier), %
      - at least 20
-     - 22.1
-     - 34.2
-     - 36.7
-     - 27.1
-     - 27.2
+     - 23.9
+     - 33.2
+     - 32.7
+     - 29.0
+     - 23.5
    * - rating_lv (carrier), V
      - at most 1.5
      - 1.20
      - 1.20
      - 1.43
-     - 1.22
+     - 1.24
      - 1.43
    * - rating_hv_soa (carrier), V
      - at most 3.0
-     - 1.62
-     - 2.01
-     - 2.75
-     - 1.78
-     - 2.33
+     - 1.66
+     - 2.03
+     - 2.70
+     - 1.83
+     - 2.24
    * - power_span (carrier), dB
      - at least 18
      - 22.1
-     - 21.6
-     - 21.7
+     - 21.8
+     - 21.9
      - 22.1
      - 22.0
    * - driver_startup (wakeup), ns
      - at most 150
-     - 33.9
-     - 23.1
-     - 18.8
-     - 25.2
-     - 39.5
+     - 24.1
+     - 16.6
+     - 19.9
+     - 17.6
+     - 37.3
    * - driver_stability (quiet), dBm
      - at most -40
-     - -140.7
-     - -137.7
-     - **0.68**
-     - -136.9
-     - -126.1
+     - -157.2
+     - -150.7
+     - -178.8
+     - -159.2
+     - -146.4
+   * - driver_stability_cold (quiet at -40 C), dBm
+     - at most -40
+     - -155.9
+     - -158.4
+     - -178.8
+     - -159.2
+     - -153.3
    * - vcasc_startup (vcasc), ns
      - at most 150
-     - 39.0
-     - 53.1
-     - 31.5
-     - 24.9
-     - 71.6
+     - 26.0
+     - 54.2
+     - 29.3
+     - 20.6
+     - 67.2
    * - vcasc_recovery (vcasc), %
      - at most 0.5
-     - **1.07**
-     - **0.70**
-     - **1.75**
-     - 0.29
-     - **8.15**
+     - 0.21
+     - **2.83**
+     - **0.99**
+     - 0.01
+     - **8.24**
    * - vcasc_ringing (vcasc)
      - at most 1
      - 0
@@ -132,10 +147,31 @@ Results
    * - detector_trip (detector), mV
      - 212.4 to 220
      - no figure
-     - **221.3**
-     - 216.8
-     - 216.3
+     - **222.2**
      - 217.4
+     - 216.5
+     - 216.9
+   * - detector_ripple (detector), mV
+     - at most 2.0
+     - no figure
+     - **2.10**
+     - 1.45
+     - 1.14
+     - 1.43
+   * - detector_settle_up (detector), ns
+     - at most 80
+     - no figure
+     - 60.6
+     - 38.9
+     - 48.7
+     - **83.2**
+   * - detector_settle_down (detector), ns
+     - at most 250
+     - no figure
+     - 206.0
+     - 200.4
+     - 199.6
+     - 213.6
    * - comparator_decision (comparator), ns
      - at most 10
      - 5.42
@@ -158,33 +194,41 @@ Results
      - 0
      - 0
 
-The detector's settling and ripple rows were met wherever the bench gave a figure (ripple 0.99 to
-1.70 mV, settling down 204.8 to 212.6 ns, up 42.2 to 69.3 ns).
+On ead46eb, with the replica at 16 times, the figures that moved were: pout_code15 -2.24, 1.72,
+3.68, -0.70 and 1.34 dBm; vcasc_recovery 1.07, 0.70, 1.75, 0.29 and 8.15 %; detector_trip no
+figure, 221.3, 216.8, 216.3 and 217.4 mV; detector ripple 0.99 to 1.70 mV and settling up 42.2 to
+69.3 ns, all met; and driver_stability 0.68 dBm at fast_cold_high with one ground pad.
 
 What missed
 -----------
 
-- **pout_code15 at slow_hot.** The units are sized at slow and cold, and at 85 C the switches and
-  cascodes lose the mobility that vcasc can no longer make up. Listed in ``signoff/pending``
-  (crossing_slow_hot_power) with the cause in ``failures.rst``.
-- **driver_stability at fast_cold_high.** A 1.1 GHz loop through the shared ground bond
+- **pout_code15 at slow_hot**: -1.59 dBm (-2.24 dBm on ead46eb). The units are sized at slow and
+  cold, and at 85 C the switches and cascodes lose mobility that vcasc, already at its top there,
+  cannot make up. Listed in ``signoff/pending`` (crossing_slow_hot_power) with the cause in
+  ``failures.rst``.
+- **driver_stability at fast_cold_high** on ead46eb: a 1.1 GHz loop through the shared ground bond
   (``failures.rst``). Mended: the stage, its gate drivers and the match now return to a ground pad
   of their own, vss_pa. The case is kept as the row driver_stability_cold (quiet bench at fast
-  with -40 C).
-- **vcasc_recovery** misses at four of the five crossings, as it does at tt and fast. It stays
-  pending as before; 8.15 % at fast_passives_wcs is its worst figure.
-- **detector_trip at slow_hot** has no figure. The bench's staircase stops at code 11, which gives
-  only 189 mV at that corner, under the trip. The detector itself follows the carrier: the
-  detector-to-replica difference fell from -38.1 to -26.9 mV between codes 10 and 11, and a line
-  through those two points crosses zero near 226 mV. That is an extrapolation, not a figure, and
-  the case goes with crossing_slow_hot_power, whose low power is what the staircase does not reach.
-- **detector_trip at fast_hot_low** reads 221.3 mV against 220 mV, 0.11 dB high. Listed in
-  ``signoff/pending`` (crossing_fast_hot_low_trip).
-- **divider_ratios at fast_hot_low** had no figure: ngspice stopped at 603.6 ns with 'timestep too
-  small' in the bench's reference buffer (a kit cell, ``xbuf_ref1``), the trap that the deck's
-  reltol of 1e-4 worked round at the three sign-off corners. Mended: the deck now sets reltol
-  1e-5, and a copy of it with that tolerance gave no ratio error at that corner. The case is kept
-  as the row divider_ratios_fast_low (fast with 1.08 V).
+  with -40 C), and every crossing now gives -146 dBm or less.
+- **vcasc_recovery** misses at three of the five crossings, as it does at tt and fast. It stays
+  pending as before; 8.24 % at fast_passives_wcs is its worst figure.
+- **detector rows at slow_hot** have no figure. The bench's staircase stops at code 11, under the
+  trip at that corner. On ead46eb the detector-to-replica difference fell from -38.1 to -26.9 mV
+  between codes 10 and 11, and a line through those two points crosses zero near 226 mV. That is
+  an extrapolation, not a figure, and the case goes with crossing_slow_hot_power, whose low power
+  is what the staircase does not reach.
+- **detector_trip and detector_ripple at fast_hot_low**: 222.2 mV against 220 mV (0.09 dB high)
+  and 2.10 mV against 2.0 mV. The trip was 221.3 mV on ead46eb, and the ripple met. Listed in
+  ``signoff/pending`` (crossing_fast_hot_low_trip). The cause of the ripple's rise was not looked
+  into.
+- **detector_settle_up at fast_passives_wcs**: 83.2 ns against 80 ns, new with the 14-times
+  replica (69.3 ns at most on ead46eb). Not looked into; listed in ``signoff/pending``
+  (crossing_fast_passives_wcs_settle).
+- **divider_ratios at fast_hot_low** had no figure on ead46eb: ngspice stopped at 603.6 ns with
+  'timestep too small' in the bench's reference buffer (a kit cell, ``xbuf_ref1``), the trap that
+  the deck's reltol of 1e-4 worked round at the three sign-off corners. Mended: the deck now sets
+  reltol 1e-5, and a copy of it with that tolerance gave no ratio error at that corner. The case is
+  kept as the row divider_ratios_fast_low (fast with 1.08 V).
 
 After the ground split
 ----------------------
@@ -209,14 +253,19 @@ this change; scratch copies of the bench for the last three lines):
    * - fast at -40 C, 100 ohm of substrate between vss and vss_pa
      - -168.7
 
-The split costs output power where the bonds are modelled. The same bench with the 0.4 V carrier
-on in place of the kick (scratch copies, 60 to 200 ns) gave code-15 power of -1.89 dBm at slow and
-2.70 dBm at fast with two ground pads, against -1.32 and 3.31 dBm with one. The stage's current
-lifts vss_pa against the driver's ground, which takes the bounce off the switches' gate drive. The
-carrier bench, whose supplies are ideal at the macro's pins, holds the pout_code15 row; with 1 nH
-on every pad neither ground arrangement reaches -1 dBm at slow. Listed in ``signoff/pending``
-(package_power).
+The figures above are from the cell with 16 times; the quiet bench of the sign-off and of the
+crossings gives them again for the cell in the repository.
 
-The crossings were not rerun on the cells with the split, apart from the quiet bench at
-fast_cold_high above. The split changes no node in the other crossing benches, whose grounds are
-both the bench's ground.
+The split costs output power where the bonds are modelled. The same bench with the 0.4 V carrier
+on in place of the kick (scratch copies, power over whole carrier periods from 60 to 200 ns) gave
+code-15 power of -1.89 dBm at slow and 2.70 dBm at fast with two ground pads, against -1.32 and
+3.31 dBm with one, with the replica at 16 times. With 14 times (scratch copies of commit d605542's
+bench, ``signoff sim signoff/harko.toml quiet --corner slow,fast``) it gave -1.69 and 1.76 dBm with
+two ground pads, against -1.20 and 2.58 dBm with one. The stage's current lifts vss_pa against the
+driver's ground, which takes the bounce off the switches' gate drive. The carrier bench, whose
+supplies are ideal at the macro's pins, holds the pout_code15 row; with 1 nH on every pad neither
+ground arrangement reaches -1 dBm at slow. Listed in ``signoff/pending`` (package_power).
+
+The quiet bench at the five crossings, rerun on d605542 (table above), has the stage's own ground
+pad. The split changes no node in the other crossing benches, whose grounds are both the bench's
+ground.

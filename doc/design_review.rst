@@ -27,19 +27,20 @@ Review of the first cut
      - vcal_ref - vcal_cm was 0.125 V for a 0.1995 V target, and the detector's conduction-angle term
        moved the threshold about 1.2 dB from slow to fast.
      - high
-     - The replica runs at 3.2 times the detector's current density (``cells/replica.spice``), which
+     - The replica runs at 3.3 times the detector's current density (``cells/replica.spice``), which
        flattens the trip over temperature and sets it 0.7 dB above the reference.
        vcal_ref - vcal_cm is 0.1995 V in every bench.
      - row ``detector_trip`` at every corner (detector bench), ``calibrated_power`` (channel bench),
-       both met in the sign-off of commit 96d2380.
+       both met in ``.ci/run`` of commit d605542 (trip 217.5 to 219.8 mV). Open at the crossing
+       ff, 1.08 V, 85 C (222.2 mV, pending ``crossing_fast_hot_low_trip``).
    * - L2
      - The unit current moved 2.6 times from slow to fast, so at fast -4 dBm fell between codes 3 and
        4, 2.4 dB apart, and mismatch samples came within 0.22 dB of the lower limit.
      - high
      - ``casc_bias`` sets the cascode gates' high level from the cascode's own threshold.
-       Partly open: code 15 still moves 3.8 dB from slow to fast with the drawn cells extracted,
-       against the 3 dB aim (pending ``calibration_fast_step``), and ``code_step`` misses at tt and
-       fast (pending ``code_step``).
+       With the replica at 14 times and a wider pass, code 15 moves 2.6 dB from slow to fast with
+       the drawn cells extracted (-0.21 to 2.37 dBm), within the 3 dB aim, and ``code_step`` is met
+       at every corner (1.26 dB at worst), ``.ci/run`` of commit d605542.
      - row ``code_step`` (code_step bench, which steps the code until two codes bracket -4 dBm). Mismatch rows ``calibrated_power_mismatch``,
        ``calibrated_power_mismatch_slow`` and ``calibrated_power_mismatch_fast``.
    * - L3
@@ -49,10 +50,10 @@ Review of the first cut
      - The units are sized at ss, 1.08 V, -40 C with the drain's layout loads, and the stage and the
        driver are drawn and extracted. Estimated pad and plate capacitances sit on the drain and on
        rf_out in ``harko_analog``. The extracted driver was dead at slow in the sign-off of commit
-       9e7c038 and was mended (``failures.rst``). Open: -2.24 dBm at the crossing ss, 1.08 V, 85 C
+       9e7c038 and was mended (``failures.rst``). Open: -1.59 dBm at the crossing ss, 1.08 V, 85 C
        (pending ``crossing_slow_hot_power``).
      - ``pout_code15`` on the extracted cells in both configurations, met at the three corners in
-       the sign-off of commit 96d2380 (-0.46 dBm at slow).
+       ``.ci/run`` of commit d605542 (-0.21 dBm at slow).
    * - L4
      - The calib bench preset the latch to 0 and read it 4 ns after the strobe, so at slow code 10
        was kept with the detector 9.95 mV above the replica.
@@ -108,8 +109,8 @@ Review of the first cut
      - Enable to first pulse took 1843 ns at slow, with no spare reference period.
      - medium
      - A project row keeps one reference period clear of the 2 us limit.
-     - rows ``enable_to_pulse`` and ``enable_margin``, 1671 to 1696 ns over the corners in the
-       sign-off of commit 96d2380
+     - rows ``enable_to_pulse`` and ``enable_margin``, 1675 to 1695 ns over the corners in
+       ``.ci/run`` of commit d605542
    * - L12
      - The comparator's 3.3 to 3.5 mV offset sigma came from 20 samples of an uncommitted deck.
      - medium
@@ -121,7 +122,7 @@ Review of the first cut
      - medium
      - 20 samples at slow as well, and the margin of every decision is printed.
      - rows ``calibrated_power_mismatch``, ``calibrated_power_mismatch_slow`` and
-       ``calibrated_power_mismatch_fast``, all met in the sign-off of commit 96d2380
+       ``calibrated_power_mismatch_fast``, all met in ``.ci/run`` of commit d605542
    * - L14
      - The clock-gated logic's leakage was not in the standby figure, and nothing said so.
      - low
@@ -133,7 +134,7 @@ Review of the first cut
      - A replica at 6 times the detector's density matched the trip at one temperature only, so at
        85 C it moved 0.2 to 0.6 dB and quantisation took a whole step.
      - high
-     - Density ratio 3.2, near the ratio that flattens the slope, leaving a 0.7 dB centring offset.
+     - Density ratio 3.3, near the ratio that flattens the slope, leaving a 0.7 dB centring offset.
      - row ``detector_trip`` at every corner
    * - A2
      - A replica unit running between pulses would draw 21 to 29 uA and break rate scaling.

@@ -245,6 +245,8 @@ Code-15 power under the limit at slow and hot
 - Cause: the units are sized at the slow, cold corner, as the specification asks, and casc_bias
   already holds vcasc near its top at slow, so nothing is left to make up the mobility that the
   switches and cascodes lose at 85 C.
+- With the replica at 14 times and the wider pass of casc_bias (commit d605542) the same corner
+  gives -1.59 dBm (``crossings.rst``).
 - Fix: none yet; listed in ``signoff/pending`` (crossing_slow_hot_power). It needs more unit width,
   which changes the drawn stage, or a vcasc above vdd.
 
@@ -263,6 +265,10 @@ Pulses at fast start 2.6 dB high
   fast, not rising, with the level held between pulses within 0.05 % of the continuous-wave level.
   Neither explains the overshoot alone; the feed inductor's current ramp at a pulse start and the
   cascode gates (casc[k], behind the gate drivers, not vcasc itself) are the next places to look.
+- Seen again in the channel runs of ``.ci/run`` of commit d605542, with casc_bias at 14 times: at
+  fast (code 7) each pulse peaks 3.0 dB over its settled amplitude and is more than 1 dB off for
+  28.8 to 29.1 ns, and its mean power from 2 ns after the edge to 10 ns before its fall is 0.45 dB
+  over the settled power. At tt (code 6) the peak is 1.8 dB, 19 to 20 ns, +0.13 dB; at slow none.
 - Fix: none yet. The calibration reads the settled part of each trial, so the calibrated power is
   the settled power, and the pulse energy at fast is the higher for the overshoot. Listed in
   ``signoff/pending`` (pulse_start_overshoot).

@@ -41,7 +41,7 @@ def main(sweep_folder, target):
     axis.axhline(-4.0, color="grey", linestyle="--", linewidth=1)
     axis.set_xlabel("code")
     axis.set_ylabel("output power (dBm)")
-    axis.set_title("HARKO output power against code, schematic")
+    axis.set_title("HARKO output power against code, driver and stage extracted")
     axis.grid(alpha=0.3)
     axis.legend()
     figure.tight_layout()

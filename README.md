@@ -42,7 +42,7 @@ The quiet bench stayed stable with 10 ohm between them and with the two bonds co
 
 ## Results
 
-Figures from `signoff run signoff/harko.toml` in `.ci/run` on a clean clone of commit 96d2380. The
+Figures from `signoff run signoff/harko.toml` in `.ci/run` on a clean clone of commit d605542. The
 driver and the stage are drawn and simulated from their extracted netlists in every bench that
 holds them, and every other block is schematic with junction areas and estimated wire loads. The
 typical value is at tt, the worst is over the corners that the row names (tt, slow and fast unless
@@ -50,45 +50,64 @@ said).
 
 | Row | Figure | Limit | Typical | Worst (corner) | View, status |
 |---|---|---|---|---|---|
-| pout_code15 | output power at code 15, always on | at least -1 dBm | 3.06 dBm | -0.46 dBm (slow) | extracted, met |
-| drain_efficiency | output power over the stage's supply power, code 15 | at least 20 % | 37.8 % | 29.0 % (slow) | extracted, met |
+| pout_code15 | output power at code 15, always on | at least -1 dBm | 2.36 dBm | -0.21 dBm (slow) | extracted, met |
+| drain_efficiency | output power over the stage's supply power, code 15 | at least 20 % | 35.0 % | 29.9 % (slow) | extracted, met |
 | rating_lv | largest voltage across any LV device, codes 15 and 1, turn-off included | at most 1.5 V | 1.31 V | 1.43 V (fast) | extracted, met |
-| rating_hv, rating_hv_soa | largest voltage across any HV device | at most 3.3 V and 3.0 V | 2.30 V | 2.59 V (fast) | extracted, met |
-| power_span | code 15 over code 1 | at least 18 dB | 21.4 dB | 21.4 dB (tt) | extracted, met |
+| rating_hv, rating_hv_soa | largest voltage across any HV device | at most 3.3 V and 3.0 V | 2.27 V | 2.51 V (fast) | extracted, met |
+| power_span | code 15 over code 1 | at least 18 dB | 21.7 dB | 21.7 dB (tt) | extracted, met |
 | channel_typical, channel | bits of 1010 at 3 Mb/s sent wrongly after calibration | 0 | 0 | 0 | extracted, met |
-| calibrated_power | power after calibration to -4 dBm | -5.5 to -2.5 dBm | -3.29 dBm | -3.40 dBm (slow), -3.25 dBm (fast) | extracted, met |
-| enable_to_pulse, enable_margin | enable to the first pulse | at most 2000 ns, and 1833 ns to keep one period clear | 1671 ns | 1696 ns (fast) | extracted, met |
-| calibrated_power_mismatch | the search alone (calib bench), 20 mismatch samples at tt | -5.5 to -2.5 dBm | | -4.72 to -3.15 dBm | extracted, met |
-| calibrated_power_mismatch_slow | the same at slow | -5.5 to -2.5 dBm | | -3.66 to -3.13 dBm | extracted, met |
-| calibrated_power_mismatch_fast | the same at fast | -5.5 to -2.5 dBm | | -4.64 to -3.31 dBm | extracted, met |
-| detector_trip | rf_out amplitude at the trip | 212.4 to 220 mV | 217.1 mV | 219.3 mV (slow) | extracted, met |
-| code_step | power step between the codes around -4 dBm | at most 1.4 dB | 1.47 dB (codes 5 and 6) | 1.51 dB (fast); 0.80 dB at slow | extracted, missed (pending) |
-| average_power_3m | supply power at 3 Mb/s, 1010, code 15, tt | at most 2 mW | 1.61 mW | | extracted, met |
-| driver_startup | dead bias node to 1 dB of settled power | at most 150 ns | 17.7 ns | 25.2 ns (slow) | extracted, met |
-| pulse_startup | pulse edge to 1 dB of settled power after a long gap | at most 30 ns | 6.1 ns | 19.4 ns (fast) | extracted, met |
-| driver_stability | output power on, kicked, no carrier | at most -40 dBm | -136 dBm | -125 dBm (fast) | extracted, met |
-| bypass_first_pulse | first pulse after a bypass wake-up, to 1 dB | at most 30 ns | 7.1 ns | | extracted, met |
-| envelope_rise (stretch) | envelope 10-90 % rise | at most 10 ns | 5.8 ns | 9.9 ns (slow) | extracted, met |
-| standby_current (stretch) | supply current with enable low, fast, 85 C | at most 2 uA | | 1.08 uA (fast) | schematic, met |
+| calibrated_power | power after calibration to -4 dBm | -5.5 to -2.5 dBm | -4.33 dBm | -4.33 dBm (tt), -3.94 dBm (slow), -3.32 dBm (fast) | extracted, met |
+| enable_to_pulse, enable_margin | enable to the first pulse | at most 2000 ns, and 1833 ns to keep one period clear | 1687 ns | 1695 ns (fast) | extracted, met |
+| calibrated_power_mismatch | the search alone (calib bench), 20 mismatch samples at tt | -5.5 to -2.5 dBm | | -4.49 to -3.27 dBm | extracted, met |
+| calibrated_power_mismatch_slow | the same at slow | -5.5 to -2.5 dBm | | -4.02 to -3.12 dBm | extracted, met |
+| calibrated_power_mismatch_fast | the same at fast | -5.5 to -2.5 dBm | | -4.44 to -3.39 dBm | extracted, met |
+| detector_trip | rf_out amplitude at the trip | 212.4 to 220 mV | 217.5 mV | 219.8 mV (slow) | extracted, met |
+| detector_ripple, detector_settle_up, detector_settle_down | detector ripple at the trip, settling after a code step | at most 2 mV, 80 ns, 250 ns | 1.31 mV, 70.4 ns, 211.4 ns | same (tt) | extracted, met |
+| comparator_offset | offset sigma, 200 samples | at most 2 mV | 1.61 mV | | schematic, met |
+| comparator_decision | decision time at 1 mV | at most 10 ns | | 5.19 ns (slow) | schematic, met |
+| code_step | power step between the codes around -4 dBm | at most 1.4 dB | 1.24 dB (codes 6 and 7) | 1.26 dB (fast) | extracted, met |
+| average_power_3m | supply power at 3 Mb/s, 1010, code 15, tt | at most 2 mW | 1.50 mW | | extracted, met |
+| driver_startup | dead bias node to 1 dB of settled power | at most 150 ns | 19.9 ns | 29.7 ns (fast) | extracted, met |
+| pulse_startup | pulse edge to 1 dB of settled power after a long gap | at most 30 ns | 14.8 ns | 27.0 ns (fast) | extracted, met |
+| driver_stability, driver_stability_cold | output power on, kicked, no carrier, supplies and grounds through bonds | at most -40 dBm | -151.7 dBm | -147.6 dBm (fast); -178.8 dBm at fast, -40 C | extracted, met |
+| bypass_first_pulse | first pulse after a bypass wake-up, to 1 dB | at most 30 ns | 15.7 ns | | extracted, met |
+| vcasc_startup | en with a dead reservoir to vcasc settled | at most 150 ns | 41.2 ns | 56.4 ns (fast) | extracted, met |
+| vcasc_recovery | vcasc off its level 20 ns after a pulse start | at most 0.5 % | 3.15 % | 7.19 % (fast); 0.11 % at slow | extracted, missed (pending) |
+| vcasc_ringing | crossings of the level after a pulse start | at most 1 | 1 | 1 (tt) | extracted, met |
+| divider_ratios, divider_ratios_fast_low | wrong period, width or first pulse over the four ratios | 0 | 0 | 0, also at fast with 1.08 V | schematic, met |
+| envelope_rise (stretch) | envelope 10-90 % rise | at most 10 ns | 5.1 ns | 6.6 ns (slow) | extracted, met |
+| standby_current (stretch) | supply current with enable low, fast, 85 C | at most 2 uA | | 1.10 uA (fast) | schematic, met |
 | rate_scaling, model_agreement | from the model | | | | pending: no model |
 | logic_bench, logic_unknowns, flow_violations, flow_slack | the logic's bench and its flow | | | | pending: not built |
 
 The drawn cells' own configurations signed off with SIGNOFF PASS in the same `.ci/run`: DRC clean,
-LVS matched, the planted layout fault caught, driver_startup of the drawn driver 4.8 to 15.4 ns and
-code-15 power of the drawn stage -0.46 dBm at worst. Areas: pa_driver 2729.5 um2, pa_stage
-9848.6 um2 (`doc/layout.rst`).
+LVS matched, both planted faults caught (the layout fault, and the casc_bias fault with code-15
+power of the drawn stage at -44.3 to -45.1 dBm), driver_startup of the drawn driver and code-15
+power of the drawn stage met. Areas: pa_driver 2729.5 um2, pa_stage 9848.6 um2 (`doc/layout.rst`).
 
-Other figures of the same run: 1097 pJ a pulse and 14.6 uW idle at tt (pulse bench, 10.9 to 16.8 uW
-over the corners), 0.61 mW of driver power while on at tt (carrier bench). The channel at tt kept
-code 6. From the vcasc bench: start-up from en 24.9 to 61.8 ns (vcasc_startup, met), at most one crossing
-after a pulse start (vcasc_ringing, met), and vcasc 2.52 % (tt) and 6.82 % (fast) off 20 ns after a
-pulse start against 0.5 % (vcasc_recovery, open). Every row still open is listed in `signoff/pending`,
-which CI prints.
+Other figures of the same run: 1023 pJ a pulse and 14.6 uW idle at tt (pulse bench, 10.9 to 16.9 uW
+over the corners), 0.60 mW of driver power while on at tt (carrier bench), casc_bias at 301 to
+319 uA while the stage is on and 9.1 to 10.5 uA between pulses (vcasc bench). The channel kept
+code 6 at tt, 9 at slow and 7 at fast. Every row still open is listed in `signoff/pending`, which
+CI prints.
+
+The crossings of process, supply, temperature and passives that the three corners leave out are
+in `doc/crossings.rst`: code-15 power at ss, 1.08 V, 85 C (-1.59 dBm), the detector's trip and
+ripple at ff, 1.08 V, 85 C and its settling at ff with passives wcs miss there and are pending.
+
+![Output power against code](doc/power_vs_code.png)
+
+Output power against code (`doc/power_vs_code.png`) is from `make code-sweep` on a clean clone of
+commit d605542, with the drawn driver and stage extracted: code 15 gives -0.2, 2.4 and 2.4 dBm at
+slow, tt and fast, and -4 dBm falls between codes 6 and 7 at tt and fast and between 8 and 9 at slow.
 
 ![Channel at tt](doc/channel_tt.png)
 
-The channel plot (`doc/channel_tt.png`) is from the channel run at tt of commit 3dc84af, on the
-schematic, and has not been redrawn since.
+The channel plot (`doc/channel_tt.png`) is the channel run at tt of the same `.ci/run` of commit
+d605542, drawn by `python -m harko.plot_channel build/signoff/harko/spec/channel/tt
+doc/channel_tt.png` (`make channel` runs the bench and draws it). Each pulse at tt starts 1.8 dB
+above its settled level and is within 1 dB 20 ns after the edge; at fast it starts 3.0 dB high
+(pending `pulse_start_overshoot`).
 
 ## Sign-off
 
@@ -131,29 +150,34 @@ configuration on every core, with the two drawn cells' configurations beside it 
 
 ## Bench times
 
-From `.ci/run` on a clean clone of commit 96d2380 on the design machine, 8 cores, the models
-configuration on six of them and the drawn cells' configurations on the other two, every run on one
-thread (printed by `python3 -m harko.bench_times`). The table was read while the vcasc runs were still
-going. Runs took two to three times longer than the same decks alone
-(`doc/bench_times.rst`). The sign-off took 6118 s, so CI's aim of 30 minutes is not met (open item `ci_time`).
+From `.ci/run` on a clean clone of commit d605542 on the design machine, 8 cores, the models
+configuration on all eight and the drawn cells' configurations beside it on two jobs each, every
+run on one thread (printed by `python3 -m harko.bench_times`). Two scratch simulations of the
+crossings ran beside it for its first 4 and 6 minutes; nothing else did. The sign-off took 3432 s and the whole `.ci/run` 57.6 minutes, so CI's aim of 30 minutes is
+not met: one channel run alone takes 28 to 31 minutes (open item `ci_time`).
 
 | Bench | Runs | Simulated time | Wall time a run (s) | All runs (CPU-min) |
 |---|---|---|---|---|
-| average | 1 | 2400 ns | 1054 | 17.6 |
-| calib | 60 | 90 + 163 + 40 ns | 35 to 216 | 176.4 |
-| carrier | 3 | 300 ns | 665 to 747 | 35.9 |
-| channel | 3 | 2900 ns | 2501 to 2637 | 127.4 |
-| comparator | 3 | 2090 ns | 50 to 59 | 2.7 |
-| comparator_offset | 200 | 10 ns | 4 to 8 | 18.1 |
-| detector | 3 | 2415 ns | 732 to 826 | 39.4 |
-| divider | 3 | 3900 ns | 165 to 220 | 9.2 |
-| pulse | 3 | 1750 ns | 633 to 724 | 33.2 |
-| quiet | 3 | 200 ns | 188 to 191 | 9.5 |
-| standby | 1 | 1200 ns | 620 | 10.3 |
-| wakeup | 3 | 200 ns | 307 to 336 | 15.9 |
+| average | 1 | 2400 ns | 661 | 11.0 |
+| calib | 60 | 90 + 163 + 40 ns | 97 to 239 | 127.5 |
+| carrier | 3 | 300 ns | 484 to 596 | 26.6 |
+| channel | 3 | 2900 ns | 1658 to 1872 | 88.5 |
+| code_step | 3 | 50 ns a code | 151 to 254 | 10.6 |
+| comparator | 3 | 2090 ns | 35 to 40 | 1.9 |
+| comparator_offset | 200 | 10 ns | 3 to 6 | 12.9 |
+| detector | 3 | 2415 ns | 506 to 576 | 27.4 |
+| divider | 4 | 3900 ns | 177 to 268 | 13.8 |
+| pulse | 3 | 1750 ns | 374 to 488 | 21.6 |
+| quiet | 4 | 200 ns | 124 to 145 | 8.8 |
+| standby | 1 | 1200 ns | 432 | 7.2 |
+| vcasc | 3 | 1800 ns | 740 to 792 | 38.1 |
+| vcasc_start | 3 | 200 ns | 73 to 77 | 3.8 |
+| wakeup | 3 | 200 ns | 182 to 192 | 9.4 |
+| all | 297 | | | 409.1 |
 
-The channel bench is the longest run, so its time-out is raised to 90 minutes in
-`signoff/harko.toml`.
+The 409 CPU-minutes over 8 cores are 51 minutes at best, so a sign-off under 30 minutes needs
+fewer CPU-minutes as well as a shorter channel run. The channel bench is the longest run, so its
+time-out is raised to 90 minutes in `signoff/harko.toml`.
 
 ## Packages
 
