@@ -117,6 +117,10 @@ with the 0.16 dB that the budget leaves after quantisation, mismatch, ripple and
 The ripple at code 11, which is not a row, is 0.59 to 2.07 mV (largest at fast). A run takes about
 200 s.
 
+The table is from before casc_bias moved to 14 times and the replica to 3.3 times. In ``.ci/run`` of
+commit 224fd89 the trip is 216.8, 214.5 and 216.0 mV at slow, tt and fast (0.72, 0.63 and 0.69 dB
+above the reference), ripple 0.90 to 1.29 mV, settling down 206 to 211 ns and up 50 to 62 ns.
+
 The spread over the corners comes mostly from the stage. The detector follows the carrier's peak,
 while the power is that of the fundamental, and the stage's harmonics move one against the other.
 On the stage of commit 1405395, without casc_bias, the peak was 0.996 times the fitted amplitude at

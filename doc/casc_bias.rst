@@ -238,6 +238,22 @@ current the stage gives 2.5 dB less at slow than at tt.
    3.15 %, 0.11 % and 7.19 % at tt, slow and fast (2.52 %, 0.25 % and 6.82 % before), with one
    crossing of the continuous-wave value at tt and 5.7 % of overshoot there. Kept.
 
+Idle current: attempts
+----------------------
+
+The plan has casc_bias draw nothing between pulses, while its Vgs/R reference runs whenever en is
+high (10.3 uA between pulses at fast in ``.ci/run`` of commit d605542).
+
+1. The reference, its start-up and its kick switched by run instead of en, so that it stops with
+   the rest of the cell (scratch copy of commit 224fd89, ``signoff sim signoff/harko.toml vcasc
+   --corner tt,fast``). Between pulses the cell then drew 0.008 uA at tt and 0.23 uA at fast. But
+   the reference restarts at each pulse start and the loop follows it: vcasc was 7.55 % off 20 ns
+   after a pulse start at tt and 19.3 % at fast (3.15 % and 7.19 % with the reference running),
+   with 8.6 % of overshoot at tt. Not kept.
+
+A reference that stops between pulses needs its level held across the gap, for example on a
+sampled gate of the mirrors, so that the loop does not restart from nothing.
+
 Open items
 ----------
 

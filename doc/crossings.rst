@@ -51,7 +51,10 @@ were run again on that tree with::
 
 where CROSSINGS is slow_hot,fast_hot_low,fast_cold_high,slow_passives_bcs,fast_passives_wcs. The
 table gives those figures; the comparator and divider rows, whose benches hold no casc_bias, are
-from ead46eb. The driver and the stage are the extracted cells. The quiet runs of d605542 have the
+from ead46eb. The detector rows are from commit 224fd89, whose replica runs at 3.3 times the
+detector's density (``calibration.rst``), run with ``signoff sim signoff/crossings/harko.toml
+detector --corner fast_hot_low,fast_passives_wcs,slow_passives_bcs,fast_cold_high -j 4`` on a
+scratch copy of that tree. The driver and the stage are the extracted cells. The quiet runs of d605542 have the
 stage's own ground pad (see the end).
 
 Results
@@ -147,31 +150,31 @@ Results
    * - detector_trip (detector), mV
      - 212.4 to 220
      - no figure
-     - **222.2**
-     - 217.4
-     - 216.5
-     - 216.9
+     - 218.3
+     - 214.2
+     - 214.5
+     - 213.2
    * - detector_ripple (detector), mV
      - at most 2.0
      - no figure
-     - **2.10**
-     - 1.45
-     - 1.14
-     - 1.43
+     - 1.47
+     - 1.35
+     - 1.09
+     - 1.23
    * - detector_settle_up (detector), ns
      - at most 80
      - no figure
-     - 60.6
-     - 38.9
-     - 48.7
-     - **83.2**
+     - 59.5
+     - 40.0
+     - 46.5
+     - 55.4
    * - detector_settle_down (detector), ns
      - at most 250
      - no figure
-     - 206.0
-     - 200.4
-     - 199.6
-     - 213.6
+     - 207.0
+     - 201.7
+     - 202.8
+     - 218.0
    * - comparator_decision (comparator), ns
      - at most 10
      - 5.42
@@ -217,13 +220,14 @@ What missed
   between codes 10 and 11, and a line through those two points crosses zero near 226 mV. That is
   an extrapolation, not a figure, and the case goes with crossing_slow_hot_power, whose low power
   is what the staircase does not reach.
-- **detector_trip and detector_ripple at fast_hot_low**: 222.2 mV against 220 mV (0.09 dB high)
-  and 2.10 mV against 2.0 mV. The trip was 221.3 mV on ead46eb, and the ripple met. Listed in
-  ``signoff/pending`` (crossing_fast_hot_low_trip). The cause of the ripple's rise was not looked
-  into.
-- **detector_settle_up at fast_passives_wcs**: 83.2 ns against 80 ns, new with the 14-times
-  replica (69.3 ns at most on ead46eb). Not looked into; listed in ``signoff/pending``
-  (crossing_fast_passives_wcs_settle).
+- **detector rows at fast_hot_low and fast_passives_wcs** on d605542, with the replica at 3.2 times
+  the detector's density: the trip read 222.2 mV at fast_hot_low against 220 mV (221.3 mV on
+  ead46eb), the ripple 2.10 mV there against 2.0 mV, and settling up 83.2 ns at fast_passives_wcs
+  against 80 ns. Mended by the replica at 3.3 times (commit 224fd89): the trip moves down by 3 to
+  4 mV, so it falls between other codes and the ripple and settling readings, taken at the codes
+  on either side of the trip, moved with it. 21.5u (3.35 times) took fast_passives_wcs to 212.1 mV,
+  under the row, so 21.65u was chosen between the two; the margins at the crossings are 0.8 mV at
+  fast_passives_wcs and 1.7 mV at fast_hot_low.
 - **divider_ratios at fast_hot_low** had no figure on ead46eb: ngspice stopped at 603.6 ns with
   'timestep too small' in the bench's reference buffer (a kit cell, ``xbuf_ref1``), the trap that
   the deck's reltol of 1e-4 worked round at the three sign-off corners. Mended: the deck now sets

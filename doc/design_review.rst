@@ -31,8 +31,8 @@ Review of the first cut
        flattens the trip over temperature and sets it 0.7 dB above the reference.
        vcal_ref - vcal_cm is 0.1995 V in every bench.
      - row ``detector_trip`` at every corner (detector bench), ``calibrated_power`` (channel bench),
-       both met in ``.ci/run`` of commit d605542 (trip 217.5 to 219.8 mV). Open at the crossing
-       ff, 1.08 V, 85 C (222.2 mV, pending ``crossing_fast_hot_low_trip``).
+       both met in ``.ci/run`` of commit 224fd89 (trip 214.5 to 216.8 mV), and the trip met at the
+       four crossings that give a figure (``crossings.rst``).
    * - L2
      - The unit current moved 2.6 times from slow to fast, so at fast -4 dBm fell between codes 3 and
        4, 2.4 dB apart, and mismatch samples came within 0.22 dB of the lower limit.
@@ -53,7 +53,7 @@ Review of the first cut
        9e7c038 and was mended (``failures.rst``). Open: -1.59 dBm at the crossing ss, 1.08 V, 85 C
        (pending ``crossing_slow_hot_power``).
      - ``pout_code15`` on the extracted cells in both configurations, met at the three corners in
-       ``.ci/run`` of commit d605542 (-0.21 dBm at slow).
+       ``.ci/run`` of commits d605542 and 224fd89 (-0.21 dBm at slow).
    * - L4
      - The calib bench preset the latch to 0 and read it 4 ns after the strobe, so at slow code 10
        was kept with the detector 9.95 mV above the replica.
@@ -110,7 +110,7 @@ Review of the first cut
      - medium
      - A project row keeps one reference period clear of the 2 us limit.
      - rows ``enable_to_pulse`` and ``enable_margin``, 1675 to 1695 ns over the corners in
-       ``.ci/run`` of commit d605542
+       ``.ci/run`` of commit 224fd89
    * - L12
      - The comparator's 3.3 to 3.5 mV offset sigma came from 20 samples of an uncommitted deck.
      - medium
@@ -122,7 +122,7 @@ Review of the first cut
      - medium
      - 20 samples at slow as well, and the margin of every decision is printed.
      - rows ``calibrated_power_mismatch``, ``calibrated_power_mismatch_slow`` and
-       ``calibrated_power_mismatch_fast``, all met in ``.ci/run`` of commit d605542
+       ``calibrated_power_mismatch_fast``, all met in ``.ci/run`` of commit 224fd89
    * - L14
      - The clock-gated logic's leakage was not in the standby figure, and nothing said so.
      - low

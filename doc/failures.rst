@@ -269,6 +269,8 @@ Pulses at fast start 2.6 dB high
   fast (code 7) each pulse peaks 3.0 dB over its settled amplitude and is more than 1 dB off for
   28.8 to 29.1 ns, and its mean power from 2 ns after the edge to 10 ns before its fall is 0.45 dB
   over the settled power. At tt (code 6) the peak is 1.8 dB, 19 to 20 ns, +0.13 dB; at slow none.
+  In ``.ci/run`` of commit 224fd89 the search at fast ends at code 6: peak 3.1 dB, 28.8 to 29.1 ns,
+  +0.44 to +0.46 dB.
 - Fix: none yet. The calibration reads the settled part of each trial, so the calibrated power is
   the settled power, and the pulse energy at fast is the higher for the overshoot. Listed in
   ``signoff/pending`` (pulse_start_overshoot).
@@ -286,3 +288,17 @@ Code step over 1.4 dB at tt and fast
   that slow keeps its level while tt and fast fall to about 2.4 dBm. code_step gave 1.24, 0.92 and
   1.26 dB at tt, slow and fast, and code-15 power -0.21 dBm at slow (``signoff sim
   signoff/harko.toml carrier code_step --corner tt,slow,fast`` on the working tree of the fix).
+
+Detector trip at the edge of its row after the cascode bias change
+------------------------------------------------------------------
+
+- Seen in ``.ci/run`` of commit d605542 and its crossings: with casc_bias at 14 times the trip read
+  219.8 mV at slow, 0.2 mV under the 220 mV limit, and 222.2 mV at ff, 1.08 V, 85 C; the ripple
+  there read 2.10 mV and settling up at ff with passives wcs 83.2 ns, both over their rows.
+- Cause: the stage's harmonics set how far the peak that the detector follows stands from the
+  fitted fundamental, and the new cascode level changed them, so the trip moved up by 2 to 5 mV.
+  The ripple and settling rows are read at the codes on either side of the trip, so they moved
+  with it.
+- Fix: the replica at 3.3 times the detector's density (21.65u devices in place of 22.5u), which
+  takes the trip 3 to 4 mV down. At the four crossings that give a figure it reads 213.2 to
+  218.3 mV with ripple and settling met (``crossings.rst``); slow_hot still gives no figure.

@@ -42,7 +42,7 @@ The quiet bench stayed stable with 10 ohm between them and with the two bonds co
 
 ## Results
 
-Figures from `signoff run signoff/harko.toml` in `.ci/run` on a clean clone of commit d605542. The
+Figures from `signoff run signoff/harko.toml` in `.ci/run` on a clean clone of commit 224fd89. The
 driver and the stage are drawn and simulated from their extracted netlists in every bench that
 holds them, and every other block is schematic with junction areas and estimated wire loads. The
 typical value is at tt, the worst is over the corners that the row names (tt, slow and fast unless
@@ -56,20 +56,20 @@ said).
 | rating_hv, rating_hv_soa | largest voltage across any HV device | at most 3.3 V and 3.0 V | 2.27 V | 2.51 V (fast) | extracted, met |
 | power_span | code 15 over code 1 | at least 18 dB | 21.7 dB | 21.7 dB (tt) | extracted, met |
 | channel_typical, channel | bits of 1010 at 3 Mb/s sent wrongly after calibration | 0 | 0 | 0 | extracted, met |
-| calibrated_power | power after calibration to -4 dBm | -5.5 to -2.5 dBm | -4.33 dBm | -4.33 dBm (tt), -3.94 dBm (slow), -3.32 dBm (fast) | extracted, met |
+| calibrated_power | power after calibration to -4 dBm | -5.5 to -2.5 dBm | -4.33 dBm | -4.58 dBm (fast), -3.94 dBm (slow) | extracted, met |
 | enable_to_pulse, enable_margin | enable to the first pulse | at most 2000 ns, and 1833 ns to keep one period clear | 1687 ns | 1695 ns (fast) | extracted, met |
-| calibrated_power_mismatch | the search alone (calib bench), 20 mismatch samples at tt | -5.5 to -2.5 dBm | | -4.49 to -3.27 dBm | extracted, met |
-| calibrated_power_mismatch_slow | the same at slow | -5.5 to -2.5 dBm | | -4.02 to -3.12 dBm | extracted, met |
-| calibrated_power_mismatch_fast | the same at fast | -5.5 to -2.5 dBm | | -4.44 to -3.39 dBm | extracted, met |
-| detector_trip | rf_out amplitude at the trip | 212.4 to 220 mV | 217.5 mV | 219.8 mV (slow) | extracted, met |
-| detector_ripple, detector_settle_up, detector_settle_down | detector ripple at the trip, settling after a code step | at most 2 mV, 80 ns, 250 ns | 1.31 mV, 70.4 ns, 211.4 ns | same (tt) | extracted, met |
+| calibrated_power_mismatch | the search alone (calib bench), 20 mismatch samples at tt | -5.5 to -2.5 dBm | | -4.58 to -3.27 dBm | extracted, met |
+| calibrated_power_mismatch_slow | the same at slow | -5.5 to -2.5 dBm | | -4.05 to -3.40 dBm | extracted, met |
+| calibrated_power_mismatch_fast | the same at fast | -5.5 to -2.5 dBm | | -4.66 to -3.39 dBm | extracted, met |
+| detector_trip | rf_out amplitude at the trip | 212.4 to 220 mV | 214.5 mV | 214.5 mV (tt), 216.8 mV (slow) | extracted, met |
+| detector_ripple, detector_settle_up, detector_settle_down | detector ripple at the trip, settling after a code step | at most 2 mV, 80 ns, 250 ns | 0.90 mV, 59.5 ns, 206.1 ns | 1.29 mV (fast), 61.9 ns (slow), 211.4 ns (fast) | extracted, met |
 | comparator_offset | offset sigma, 200 samples | at most 2 mV | 1.61 mV | | schematic, met |
 | comparator_decision | decision time at 1 mV | at most 10 ns | | 5.19 ns (slow) | schematic, met |
 | code_step | power step between the codes around -4 dBm | at most 1.4 dB | 1.24 dB (codes 6 and 7) | 1.26 dB (fast) | extracted, met |
 | average_power_3m | supply power at 3 Mb/s, 1010, code 15, tt | at most 2 mW | 1.50 mW | | extracted, met |
 | driver_startup | dead bias node to 1 dB of settled power | at most 150 ns | 19.9 ns | 29.7 ns (fast) | extracted, met |
 | pulse_startup | pulse edge to 1 dB of settled power after a long gap | at most 30 ns | 14.8 ns | 27.0 ns (fast) | extracted, met |
-| driver_stability, driver_stability_cold | output power on, kicked, no carrier, supplies and grounds through bonds | at most -40 dBm | -151.7 dBm | -147.6 dBm (fast); -178.8 dBm at fast, -40 C | extracted, met |
+| driver_stability, driver_stability_cold | output power on, kicked, no carrier, supplies and grounds through bonds | at most -40 dBm | -151.7 dBm | -147.6 dBm (fast); -178.9 dBm at fast, -40 C | extracted, met |
 | bypass_first_pulse | first pulse after a bypass wake-up, to 1 dB | at most 30 ns | 15.7 ns | | extracted, met |
 | vcasc_startup | en with a dead reservoir to vcasc settled | at most 150 ns | 41.2 ns | 56.4 ns (fast) | extracted, met |
 | vcasc_recovery | vcasc off its level 20 ns after a pulse start | at most 0.5 % | 3.15 % | 7.19 % (fast); 0.11 % at slow | extracted, missed (pending) |
@@ -88,25 +88,25 @@ power of the drawn stage met. Areas: pa_driver 2729.5 um2, pa_stage 9848.6 um2 (
 Other figures of the same run: 1023 pJ a pulse and 14.6 uW idle at tt (pulse bench, 10.9 to 16.9 uW
 over the corners), 0.60 mW of driver power while on at tt (carrier bench), casc_bias at 301 to
 319 uA while the stage is on and 9.1 to 10.5 uA between pulses (vcasc bench). The channel kept
-code 6 at tt, 9 at slow and 7 at fast. Every row still open is listed in `signoff/pending`, which
+code 6 at tt and fast and 9 at slow. Every row still open is listed in `signoff/pending`, which
 CI prints.
 
 The crossings of process, supply, temperature and passives that the three corners leave out are
-in `doc/crossings.rst`: code-15 power at ss, 1.08 V, 85 C (-1.59 dBm), the detector's trip and
-ripple at ff, 1.08 V, 85 C and its settling at ff with passives wcs miss there and are pending.
+in `doc/crossings.rst`: code-15 power at ss, 1.08 V, 85 C (-1.59 dBm) misses there and is pending,
+and the detector bench gives no figure at that corner.
 
 ![Output power against code](doc/power_vs_code.png)
 
 Output power against code (`doc/power_vs_code.png`) is from `make code-sweep` on a clean clone of
-commit d605542, with the drawn driver and stage extracted: code 15 gives -0.2, 2.4 and 2.4 dBm at
+commit d605542 (224fd89 changed only the detector's replica), with the drawn driver and stage extracted: code 15 gives -0.2, 2.4 and 2.4 dBm at
 slow, tt and fast, and -4 dBm falls between codes 6 and 7 at tt and fast and between 8 and 9 at slow.
 
 ![Channel at tt](doc/channel_tt.png)
 
 The channel plot (`doc/channel_tt.png`) is the channel run at tt of the same `.ci/run` of commit
-d605542, drawn by `python -m harko.plot_channel build/signoff/harko/spec/channel/tt
+224fd89, drawn by `python -m harko.plot_channel build/signoff/harko/spec/channel/tt
 doc/channel_tt.png` (`make channel` runs the bench and draws it). Each pulse at tt starts 1.8 dB
-above its settled level and is within 1 dB 20 ns after the edge; at fast it starts 3.0 dB high
+above its settled level and is within 1 dB 20 ns after the edge; at fast it starts 3.1 dB high
 (pending `pulse_start_overshoot`).
 
 ## Sign-off
@@ -153,7 +153,9 @@ configuration on every core, with the two drawn cells' configurations beside it 
 From `.ci/run` on a clean clone of commit d605542 on the design machine, 8 cores, the models
 configuration on all eight and the drawn cells' configurations beside it on two jobs each, every
 run on one thread (printed by `python3 -m harko.bench_times`). Two scratch simulations of the
-crossings ran beside it for its first 4 and 6 minutes; nothing else did. The sign-off took 3432 s and the whole `.ci/run` 57.6 minutes, so CI's aim of 30 minutes is
+crossings ran beside it for its first 4 and 6 minutes; nothing else did. The `.ci/run` of
+commit 224fd89 took 66.8 minutes (sign-off 3976 s, 489 CPU-minutes) with up to four scratch
+simulations beside it, so its times are not in this table. The sign-off took 3432 s and the whole `.ci/run` 57.6 minutes, so CI's aim of 30 minutes is
 not met: one channel run alone takes 28 to 31 minutes (open item `ci_time`).
 
 | Bench | Runs | Simulated time | Wall time a run (s) | All runs (CPU-min) |
