@@ -5,7 +5,7 @@ Cascode bias
 the current of a replica unit fed from a reference current. The unit current then no longer follows
 the HV cascode's threshold, which moved it 2.6 times from slow to fast when the gates swung to vdd.
 At the slow corner the loop runs out of pull-up and vcasc settles at 1.031 V, 49 mV under vdd
-(vcasc_start bench), and the units are sized for vcasc near vdd there.
+(vcasc_start bench, ``.ci/run`` of commit d605542), and the units are sized for vcasc near vdd there.
 
 Design
 ------

@@ -302,3 +302,15 @@ Detector trip at the edge of its row after the cascode bias change
 - Fix: the replica at 3.3 times the detector's density (21.65u devices in place of 22.5u), which
   takes the trip 3 to 4 mV down. At the four crossings that give a figure it reads 213.2 to
   218.3 mV with ripple and settling met (``crossings.rst``); slow_hot still gives no figure.
+
+Envelope at the fast corner, read at the review
+-----------------------------------------------
+
+- Seen in the channel run at fast of ``.ci/run`` of commit 3e83e78 (drawn with ``python -m
+  harko.plot_channel`` into a scratch file) and its pulse run at fast: the first calibration trial
+  (code 8) starts at about 340 mV against 245 mV settled, and the pulse bench at code 15 at about
+  520 mV against 420 mV. The one-period envelope also shows a short tick at each turn-off, no
+  higher than the settled level.
+- Cause: the pulse-start overshoot above; the tick was not looked into and may be the envelope's
+  window straddling the turn-off.
+- Fix: none yet (pending pulse_start_overshoot).

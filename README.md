@@ -155,7 +155,8 @@ configuration on all eight and the drawn cells' configurations beside it on two 
 run on one thread (printed by `python3 -m harko.bench_times`). Two scratch simulations of the
 crossings ran beside it for its first 4 and 6 minutes; nothing else did. The `.ci/run` of
 commit 224fd89 took 66.8 minutes (sign-off 3976 s, 489 CPU-minutes) with up to four scratch
-simulations beside it, so its times are not in this table. The sign-off took 3432 s and the whole `.ci/run` 57.6 minutes, so CI's aim of 30 minutes is
+simulations beside it, so its times are not in this table. The `.ci/run` of commit 3e83e78, with
+nothing beside it, took 53.5 minutes (sign-off 3186 s). The sign-off took 3432 s and the whole `.ci/run` 57.6 minutes, so CI's aim of 30 minutes is
 not met: one channel run alone takes 28 to 31 minutes (open item `ci_time`).
 
 | Bench | Runs | Simulated time | Wall time a run (s) | All runs (CPU-min) |
