@@ -79,6 +79,30 @@ def carrier_amplitude(t, v, t0, t1, freq=CARRIER_HZ, harmonics=HARMONICS):
     return float(math.hypot(solution[1], solution[2]))
 
 
+def mean_carrier_power(t, v, t0, t1, r=50.0, freq=CARRIER_HZ, harmonics=3):
+    """Mean power into r over the whole carrier periods in [t0, t1], one fit a period.
+
+    Each period's fundamental is fitted at the simulator's own samples, so an envelope that moves
+    within the window (a pulse's rise or overshoot) is weighted as power, not as amplitude.
+    """
+    _window(np.asarray(t, dtype=float), t0, t1)
+    periods = int(math.floor((t1 - t0) * freq + 1e-9))
+    if periods < 1:
+        raise MeasureError("window shorter than one carrier period")
+    powers = []
+    for index in range(periods):
+        start = t0 + index / freq
+        amplitude = carrier_amplitude(t, v, start, start + 1.0 / freq, freq, harmonics)
+        powers.append(amplitude * amplitude / (2.0 * r))
+    return float(np.mean(powers))
+
+
+def dbm_of_power(power):
+    if not power > 0:
+        raise MeasureError(f"no carrier (power {power!r} W)")
+    return 10.0 * math.log10(power / 1e-3)
+
+
 def dbm(amplitude, r=50.0):
     if not amplitude > 0:
         raise MeasureError(f"no carrier (amplitude {amplitude!r})")

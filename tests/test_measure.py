@@ -121,3 +121,24 @@ def test_carrier_power_refuses_a_sparse_window():
     t = np.arange(0.0, 20e-9, 0.5e-9)
     with pytest.raises(measure.MeasureError):
         measure.carrier_amplitude(t, np.sin(2 * math.pi * FREQ * t), 2e-9, 8e-9)
+
+
+def test_mean_power_of_a_rising_envelope():
+    # amplitude A (1 - exp(-t / tau)): the mean of its square over [0, T] is known in closed form
+    t = np.arange(0.0, 60e-9, 20e-12)
+    amplitude, tau, stop = 0.3, 3e-9, 50e-9
+    rf = amplitude * (1.0 - np.exp(-t / tau)) * np.sin(2 * np.pi * 922e6 * t)
+    periods = int(stop * 922e6)
+    end = periods / 922e6
+    square = end - 2 * tau * (1 - np.exp(-end / tau)) + tau / 2 * (1 - np.exp(-2 * end / tau))
+    expected = amplitude ** 2 / 100.0 * square / end
+    assert measure.mean_carrier_power(t, rf, 0.0, stop) == pytest.approx(expected, rel=0.01)
+    # a fitted amplitude over the window reads lower than the mean power
+    flat = measure.carrier_amplitude(t, rf, 0.0, stop)
+    assert flat ** 2 / 100.0 < expected * 0.98
+
+
+def test_power_in_dbm_refuses_nothing():
+    assert measure.dbm_of_power(1e-3) == pytest.approx(0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.dbm_of_power(0.0)

@@ -12,7 +12,7 @@ FIRST_STROBE = 80.6e-9
 STEP = 10e-12
 
 
-def _detector_plot(trip=0.215, slope=0.75, ripple=0.5e-3, tau_down=30e-9, tau_up=10e-9):
+def _detector_plot(trip=0.215, slope=0.75, ripple=0.5e-3, tau_down=30e-9, tau_up=10e-9, extra=None):
     """A made-up detector run: a staircase of known amplitudes, then a fall and a rise of the code."""
     t = np.arange(0.0, 2415e-9, STEP)
     strobes = FIRST_STROBE + PERIOD * np.arange(15)
@@ -36,6 +36,11 @@ def _detector_plot(trip=0.215, slope=0.75, ripple=0.5e-3, tau_down=30e-9, tau_up
     later = t >= up
     sdet[later] = high - 0.06 * np.exp(-(t[later] - up) / tau_up)
     sdet = sdet + ripple * np.sin(2 * math.pi * FREQ * t)
+    if extra:
+        # more ripple in the reading window of one strobe: (strobe number, amplitude)
+        number, size = extra
+        inside = (t > strobes[number] - 20e-9) & (t < strobes[number])
+        sdet[inside] += size * np.sin(2 * math.pi * FREQ * t[inside])
 
     code3 = np.zeros_like(t)
     code3[(t >= strobes[6] - PERIOD / 2) & (t < down)] = 1.2
@@ -112,6 +117,13 @@ def test_figures_follow_the_trip_and_the_ripple():
     result = detector.figures(_detector_plot(trip=0.23, ripple=1.0e-3))
     assert result["trip_mv"] == pytest.approx(230.0, abs=0.2)
     assert result["ripple_mv"] == pytest.approx(2.0, abs=0.1)
+
+
+@pytest.mark.parametrize("number", [3, 4])
+def test_ripple_is_the_worse_of_the_two_readings_around_the_trip(number):
+    # the trip at 0.215 V lies between the readings of strobes 3 (0.20 V) and 4 (0.22 V)
+    result = detector.figures(_detector_plot(extra=(number, 1.0e-3)))
+    assert result["ripple_mv"] == pytest.approx(3.0, abs=0.1)
 
 
 def test_figures_fail_on_a_missing_or_truncated_run():
