@@ -67,7 +67,7 @@ crossings: setup all
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-layout: build/layout/pa_driver.gds build/layout/pa_stage.gds
+layout: build/layout/pa_driver.spice build/layout/pa_stage.spice
 
 # a script that stops early leaves no GDS, so make fails
 build/layout/pa_driver.gds: layout/pa_driver.tcl layout/resistor_layers.py
@@ -81,6 +81,12 @@ build/layout/pa_stage.gds: layout/pa_stage.tcl cells/pa_unit.spice cells/pa_stag
 	@mkdir -p build/layout
 	rm -f $@
 	$(MAGIC) layout/pa_stage.tcl </dev/null
+	test -s $@
+
+# capacitance extraction for simulation, parallel fingers merged
+build/layout/%.spice: build/layout/%.gds layout/extract.tcl cells/%.spice
+	rm -f $@
+	CELL=$* $(MAGIC) layout/extract.tcl </dev/null
 	test -s $@
 
 layout-plots: layout

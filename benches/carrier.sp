@@ -51,7 +51,9 @@ rrf1 rf_src rf_in1 50
 
 * CODE 15
 xdriver15 rf_in15 on15 bias_on15 drv15 vdd15 0 pa_driver
-xstage15 drain15 drv15 on15 code15_3 code15_2 code15_1 code15_0 vcasc15 vdd15 0 pa_stage
+xstage15 drain_array15 drv15 on15 code15_3 code15_2 code15_1 code15_0 vcasc15 vdd15 vss_array15 pa_stage
+rpath_drain15 drain_array15 drain15 0.11   $ estimated, array drain to its port: TopMetal2 spines 4.9 um, TopMetal1 straps 4 um
+rpath_vss15 vss_array15 0 0.1   $ estimated, array ground to its port: TopMetal2 spines 4.9 um, TopMetal1 straps 4.27 um
 xcasc_bias15 vcasc15 on15 bias_on15 vdd_cb15 0 casc_bias
 xinductor15 vdd_pa15 drain15 pa_inductor
 xmatch15 drain15 rf_out15 0 pa_match
@@ -64,7 +66,9 @@ rant15 rf_out15 0 50
 
 * CODE 1
 xdriver1 rf_in1 on1 bias_on1 drv1 vdd1 0 pa_driver
-xstage1 drain1 drv1 on1 code1_3 code1_2 code1_1 code1_0 vcasc1 vdd1 0 pa_stage
+xstage1 drain_array1 drv1 on1 code1_3 code1_2 code1_1 code1_0 vcasc1 vdd1 vss_array1 pa_stage
+rpath_drain1 drain_array1 drain1 0.11   $ estimated, array drain to its port: TopMetal2 spines 4.9 um, TopMetal1 straps 4 um
+rpath_vss1 vss_array1 0 0.1   $ estimated, array ground to its port: TopMetal2 spines 4.9 um, TopMetal1 straps 4.27 um
 xcasc_bias1 vcasc1 on1 bias_on1 vdd_cb1 0 casc_bias
 xinductor1 vdd_pa1 drain1 pa_inductor
 xmatch1 drain1 rf_out1 0 pa_match

@@ -32,7 +32,9 @@ rrf15 rf_src rf_in15 50
 
 * CODE 15
 xdriver15 rf_in15 on15 bias_on15 drv15 vdd15 0 pa_driver
-xstage15 drain15 drv15 on15 code15_3 code15_2 code15_1 code15_0 vcasc15 vdd15 0 pa_stage
+xstage15 drain_array15 drv15 on15 code15_3 code15_2 code15_1 code15_0 vcasc15 vdd15 vss_array15 pa_stage
+rpath_drain15 drain_array15 drain15 0.11   $ estimated, array drain to its port: TopMetal2 spines 4.9 um, TopMetal1 straps 4 um
+rpath_vss15 vss_array15 0 0.1   $ estimated, array ground to its port: TopMetal2 spines 4.9 um, TopMetal1 straps 4.27 um
 xcasc_bias15 vcasc15 on15 bias_on15 vdd_cb15 0 casc_bias
 xinductor15 vdd_pa15 drain15 pa_inductor
 xmatch15 drain15 rf_out15 0 pa_match

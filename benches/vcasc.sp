@@ -39,7 +39,9 @@ rant rf_out 0 50
 * The stage's enable port takes on, as in harko_analog: each pulse switches the cascode gates
 * between 0 and vcasc, which is the load step that casc_bias must recover from.
 xdriver rf_in on bias_on drv vdd 0 pa_driver
-xstage drain drv on code3 code2 code1 code0 vcasc vdd 0 pa_stage
+xstage drain_array drv on code3 code2 code1 code0 vcasc vdd vss_array pa_stage
+rpath_drain drain_array drain 0.11   $ estimated, array drain to its port: TopMetal2 spines 4.9 um, TopMetal1 straps 4 um
+rpath_vss vss_array 0 0.1   $ estimated, array ground to its port: TopMetal2 spines 4.9 um, TopMetal1 straps 4.27 um
 xcasc_bias vcasc on en vdd_bias 0 casc_bias
 xinductor vdd_pa drain pa_inductor
 xmatch drain rf_out 0 pa_match

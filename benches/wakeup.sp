@@ -26,7 +26,9 @@ rrf_high rf_src rf_in_high 50
 
 * INPUT NODE AT GROUND
 xdriver_low rf_in_low on_low bias_on_low drv_low vdd 0 pa_driver
-xstage_low drain_low drv_low on_low code code code code vcasc_low vdd 0 pa_stage
+xstage_low drain_array_low drv_low on_low code code code code vcasc_low vdd vss_array_low pa_stage
+rpath_drain_low drain_array_low drain_low 0.11   $ estimated, array drain to its port: TopMetal2 spines 4.9 um, TopMetal1 straps 4 um
+rpath_vss_low vss_array_low 0 0.1   $ estimated, array ground to its port: TopMetal2 spines 4.9 um, TopMetal1 straps 4.27 um
 xcasc_bias_low vcasc_low on_low bias_on_low vdd 0 casc_bias
 xinductor_low vdd_pa drain_low pa_inductor
 xmatch_low drain_low rf_out_low 0 pa_match
@@ -39,7 +41,9 @@ rant_low rf_out_low 0 50
 
 * INPUT NODE AT VDD
 xdriver_high rf_in_high on_high bias_on_high drv_high vdd 0 pa_driver
-xstage_high drain_high drv_high on_high code code code code vcasc_high vdd 0 pa_stage
+xstage_high drain_array_high drv_high on_high code code code code vcasc_high vdd vss_array_high pa_stage
+rpath_drain_high drain_array_high drain_high 0.11   $ estimated, array drain to its port: TopMetal2 spines 4.9 um, TopMetal1 straps 4 um
+rpath_vss_high vss_array_high 0 0.1   $ estimated, array ground to its port: TopMetal2 spines 4.9 um, TopMetal1 straps 4.27 um
 xcasc_bias_high vcasc_high on_high bias_on_high vdd 0 casc_bias
 xinductor_high vdd_pa drain_high pa_inductor
 xmatch_high drain_high rf_out_high 0 pa_match

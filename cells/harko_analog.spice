@@ -19,7 +19,11 @@ cwire_on on vss 15f   $ estimated wire, driver and stage enables
 xdriver rf_in on bias_on drv vdd vss pa_driver
 * The stage's enable port takes on, so each pulse switches the cascode gates between 0 and vcasc.
 * casc_bias restores vcasc from its hold node after the 1.3 pC that every pulse start takes.
-xstage drain drv on code3 code2 code1 code0 vcasc vdd vss_pa pa_stage
+xstage drain_array drv on code3 code2 code1 code0 vcasc vdd vss_array pa_stage
+* The stage is extracted without resistance, so its drain and ground paths on the top metals are
+* carried here, worked from the drawn straps in doc/layout.rst (all 15 units conducting).
+rpath_drain drain_array drain 0.11   $ estimated, TopMetal2 spines 4.9 um on both sides, TopMetal1 straps 4 um over each row
+rpath_vss vss_array vss_pa 0.1       $ estimated, TopMetal2 spines 4.9 um on both sides, TopMetal1 straps 4.27 um over each row
 xcasc_bias vcasc on en vdd vss casc_bias
 xinductor vdd_pa drain pa_inductor
 xmatch drain rf_out vss_pa pa_match
@@ -34,11 +38,13 @@ cwire_rf_pad rf_out vss_pa 100f     $ estimated, bond pad and ESD stack
 cwire_rf_plate rf_out vss_pa 80f    $ estimated, C1 bottom plate to substrate
 
 * CALIBRATION
-xbias cal_on ib_det ib_rep vdd vss cal_bias
-xdetector rf_out vcal_cm ib_det sdet vdd vss peak_detector
-xreplica vcal_ref ib_rep srep vdd vss replica
+xbias cal_on ib_det ib_rep drain_det drain_rep vdd vss cal_bias
+xdetector rf_out vcal_cm ib_det sdet drain_det vss peak_detector
+xreplica vcal_ref ib_rep srep drain_rep vss replica
 xcomparator sdet srep comp_clk comp_out vdd vss strongarm
 cwire_sdet sdet vss 2f   $ estimated wire, matched pair to the comparator
 cwire_srep srep vss 2f
+cwire_drain_det drain_det vss 5f   $ estimated wire, switched drains from cal_bias
+cwire_drain_rep drain_rep vss 5f
 
 .ends

@@ -1,4 +1,4 @@
-.subckt peak_detector rf_out vcal_cm ib sdet vdd vss
+.subckt peak_detector rf_out vcal_cm ib sdet drain vss
 
 * COUPLING AND GATE BIAS
 * The bottom plate of Cac faces rf_out, the low-impedance side. The bias path is split
@@ -9,7 +9,11 @@ Xbias_out bias_mid gate vss rhigh w=0.5u l=17u         $ about 50 kohm, 0.4 us w
 Xbias_cap bias_mid vss cap_cmim w=18u l=18u            $ about 0.5 pF, under 1 % of the carrier reaches vcal_cm
 
 * FOLLOWER AND HOLD
-Xfollow vdd gate ib vss sg13_lv_nmos w=36u l=0.8u ng=4 as=9.54p ad=6.84p ps=56.12u pd=37.52u  $ W/L 45, average inversion coefficient about 0.05 at 2 uA
+* The drain is switched in cal_bias, so the follower draws nothing while cal_on is low. Its
+* capacitor keeps the drain still at 922 MHz, where Cgd would otherwise carry the carrier onto it
+* through the switch's 7 kohm.
+Xfollow drain gate ib vss sg13_lv_nmos w=36u l=0.8u ng=4 as=9.54p ad=6.84p ps=56.12u pd=37.52u  $ W/L 45, average inversion coefficient about 0.05 at 2 uA
+Xdrain_cap drain vss cap_cmim w=18u l=18u              $ 0.5 pF, about 50 times Cgd
 Xhold ib vss cap_cmim w=23u l=23u                      $ 0.8 pF
 
 * RIPPLE FILTER

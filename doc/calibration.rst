@@ -387,6 +387,122 @@ What is left is four to six transients of 90 ns on the extracted stage. Bits 3 a
 decided 40 mV or more from the trip, so a shorter settling for them would save about a fifth more.
 That has not been tried.
 
+Hold between wake-ups
+---------------------
+
+While cal_on is low, cal_bias holds both followers off and their outputs low:
+
+- A PMOS switch (1u/0.5u) in each follower's drain opens it, and an NMOS (0.5u/0.5u) ties the open
+  drain to vss.
+- An NMOS clamp (0.5u/0.5u) holds each follower's hold node (ib_det, ib_rep) at vss, and sdet and
+  srep follow through their 6 kohm filters.
+
+When cal_on rises, both switches close and both clamps open together. Every search therefore
+starts from the same state, and both followers settle upward, where each drives its hold node
+itself. Without the hold, the data pulses pumped the detector up between wake-ups, and a later
+search started with both nodes high and slewing down together on their sinks through the first
+comparison (``failures.rst``, Second wake-up started from a pumped detector).
+
+The drains are switched because the followers' gates stay at vcal_cm and vcal_ref. A clamp alone
+would take the replica's gate-source voltage from about 0.32 V to 0.55 V at slow (about 24 uA) and
+draw hundreds of uA at fast, in every state with cal_on low, which breaks the idle budget and the
+rate-scaling row. Both switches are the same device and carry the same 2 uA on average, so they
+drop alike (about 14 mV at slow) and the replica's density ratio holds. Each drain also has a
+0.5 pF capacitor, because the switch's 7 kohm would otherwise let the detector's Cgd carry the
+carrier onto its drain. The switch is 0.5 um long to keep its leakage at about 0.3 nA at fast,
+85 C (operating points of the device alone), and in standby that leakage is all that flows, through the tie. The tie keeps the drain
+defined when a follower's source stands above its gate (the bench's held start below), where the
+operating point at slow did not converge without it.
+
+The calib bench's rewake case (``rewake=1``) tests the hold. Its first decision starts from the
+idle state, with sdet, srep and both hold nodes forced to 0.65 V until 5 ns. en rises at 10 ns,
+cal_on, bias_on and code 1000 rise two reference periods later (the shortest lead through the
+synchroniser), and the comparator is strobed 1.5 periods after cal_on, where harko_cal strobes it.
+The later decisions start from the operating point, as in the other cases. The bench prints
+sdet and srep at cal_on, and the time from cal_on after which each stays within 3 mV of its mean
+over the 13.5 ns before the strobe. The row ``calibrated_power_rewake`` holds the power of this
+case at every corner.
+
+.. list-table:: Rewake case, ``signoff sim signoff/harko.toml calib --corner CORNER --at rewake=1 --samples 0``
+   :header-rows: 1
+
+   * - Corner
+     - sdet, srep at cal_on (mV)
+     - Settled after cal_on, sdet, srep (ns)
+     - First strobe after cal_on (ns)
+     - Margin of bit 3 (mV)
+     - Code
+     - Power (dBm)
+   * - tt
+     - 0.0, 0.0
+     - 95, 42
+     - 250
+     - +31.9
+     - 6
+     - -4.32
+   * - slow
+     - 0.0, 0.0
+     - 51, 47
+     - 250
+     - -28.8
+     - 10
+     - -3.29
+   * - fast
+     - 0.0, 0.0
+     - 143, 59
+     - 250
+     - +32.2
+     - 6
+     - -4.43
+
+The same bench with ``rewake=0`` (every decision from the operating point, strobed at 80 ns) ends
+at the same code and power at each corner, with bit 3's margin at +27.3, -33.0 and +25.5 mV at tt,
+slow and fast. A run of the rewake case takes 1.2 to 1.4 minutes.
+
+Before the hold, the same case at slow dropped bit 3 (margin +1.21 mV, both nodes still slewing
+at the strobe) and ended at code 7, -6.08 dBm. All runs of this section were made on the
+working tree after 8f0c8e7 while the stage's extraction was being changed, so each comparison
+below pairs two runs started together, one on the tree and one on a copy of it with the three
+calibration cells and harko_analog's calibration section as in 8f0c8e7.
+
+.. list-table:: The hold against the circuit before it, runs started together
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - With the hold
+     - Run (``signoff sim signoff/harko.toml``)
+   * - Energy per pulse, tt (pJ)
+     - 1017.0
+     - 1012.0 (-0.49 %)
+     - ``pulse --corner tt``
+   * - Idle power, tt (uW)
+     - 14.548
+     - 14.548
+     - the same runs
+   * - Standby current, fast (uA)
+     - 1.0972
+     - 1.0823
+     - ``standby --corner fast``
+   * - Detector trip, tt (mV)
+     - 215.14
+     - 214.80
+     - ``detector --corner tt``
+   * - Detector ripple, tt (mV)
+     - 1.06
+     - 0.74
+     - the same runs
+   * - Detector settling down and up, tt (ns)
+     - 208.2, 58.5
+     - 206.1, 62.8
+     - the same runs
+
+The pulse energy falls by 0.5 %, which was not traced further. A likely cause is that the
+detector's follower, while cal_on is low, now sits with its source and drain at vss under the
+carrier on its gate, where it used to float high and off. The detector figures move by about as much as a change of the time steps alone
+moves them. The before run's folder, rerun with plain ngspice with only an unconnected pulse source
+added (breakpoints every 5 ns), read a trip of 214.75 mV, ripple 0.88 mV and settling up in 61.7 ns.
+
 Step size over corners
 ----------------------
 

@@ -314,3 +314,22 @@ Envelope at the fast corner, read at the review
 - Cause: the pulse-start overshoot above; the tick was not looked into and may be the envelope's
   window straddling the turn-off.
 - Fix: none yet (pending pulse_start_overshoot).
+
+Second wake-up started from a pumped detector
+---------------------------------------------
+
+- Seen in the calib bench's rewake case at slow (``signoff sim signoff/harko.toml calib --corner slow
+  --at rewake=1 --samples 0`` on the working tree after 8f0c8e7, before the fix): with sdet, srep
+  and both followers' hold nodes left at 0.65 V before cal_on, the first comparison, 250 ns after
+  cal_on, read the detector 1.21 mV above the replica, with both nodes still slewing. Bit 3 was
+  dropped and the search ended at code 7, at -6.08 dBm against the -5.5 dBm limit.
+- Cause: cal_bias turned both follower sinks off with cal_on and nothing held the hold nodes. After
+  ready each data pulse pumps the detector up (81 mV in the first pulse at slow, read from a
+  channel run at the design review), so after a few hundred pulses the next wake-up starts with the
+  detector above the replica's own float level (0.52 V at slow). From there both nodes slew down on
+  their 2 uA sinks at the same rate, and neither has reached its level by the first strobe. A second
+  wake-up is the normal use of the macro.
+- Fix: while cal_on is low, cal_bias opens both followers' drains and clamps both hold nodes to vss
+  (``calibration.rst``, Hold between wake-ups). The same case then keeps bit 3 with a margin of
+  -28.8 mV and ends at code 10, -3.29 dBm (the same command on the tree with the fix). It is kept
+  as the row calibrated_power_rewake at every corner.

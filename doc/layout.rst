@@ -81,13 +81,97 @@ Layer      Use
 Metal1     device columns, supply rails, substrate tie straps
 Metal2     stubs from terminals to tracks, the ``mid`` strap of each unit
 Metal3     horizontal tracks, one a net in each channel
-Metal4     columns joining a net's tracks, vss strap over each switch row and the vss spine on the left, drain pads over each cascode
-Metal5     drain strap over each cascode row (2.4 um wide, Via4 at every drain column) and the drain spine on the left (2 um), capacitor bottom plates and their vss spine
-TopMetal1  capacitor top plates and their tabs to the cascode gate columns
+Metal4     columns joining a net's tracks, vss strap over each switch row, drain pads over each cascode, a short vss spine from the gate drivers' rail to row 0
+Metal5     vss strap on each row's Metal4 strap, drain strap over each cascode row (2.4 um wide, Via4 at every drain column), capacitor bottom plates and their vss spine
+TopMetal1  vss and drain straps over each row (4.27 and 4 um wide), capacitor top plates and their tabs to the cascode gate columns
+TopMetal2  vss and drain spines (4.9 um) on both sides of the array, the vss bar over row 0 and the drain bar over row 3 with the two ports
 =========  ===============================================================================
 
-The drain carries about 2.6 mA at DC and swings to about 2.4 V, so it stays on Metal5 away from every
-gate track. Each unit's drain pad meets the row's strap through five Via4 cuts.
+The drain carries about 2.6 mA at DC and swings to about 2.4 V, so it stays on Metal5 and the top
+metals, away from every gate track. Each unit's drain pad meets the row's strap through five Via4
+cuts. The stacks on the switch sources and the cascode drains and the Via1 of the ``mid`` strap have
+two cuts at every level.
+
+Ground and drain paths
+----------------------
+
+The extraction holds no resistance, so the paths that carry the stage's current run on the top
+metals, where little resistance is left, and the rest is carried in the netlists.
+
+Each row's vss strap on Metal4 has a Metal5 strap of the same size on top, joined by a band of Via4
+along the row (about 400 cuts), and a TopMetal1 strap above that, joined by 129 TopVia1 cuts. The
+drain strap on Metal5 reaches a 4 um TopMetal1 strap through 86 TopVia1 cuts, placed above the drain
+pads' Via4. Over the dummies at both ends of the rows, TopMetal2 spines 4.9 um wide take both straps
+through four TopVia2 cuts per strap and side, the drain spine outside and the vss spine inside. A vss
+bar over row 0 and a drain bar over row 3, both on TopMetal2, join the two sides, and the ports
+``vss`` and ``drain`` are labelled on them on the array's centre line. The gate drivers' rail reaches
+row 0's Metal4 strap through a short Metal4 spine on the left.
+
+We worked out the resistance from each row to its port with a resistor network of the drawn straps,
+spines, bars and via arrays, with the cut counts read from the GDS, every unit drawing the same
+current and the port at its label. The lower metals in parallel with the TopMetal1 straps are left
+out, which makes the figures slightly high. The sheet and via resistances are the PDK's typical
+interconnect technology data, which its KLayout resistance extraction also uses:
+
+==============  ==================
+Layer or via    Resistance
+==============  ==================
+Metal4, Metal5  88 mohm a square
+TopMetal1       18 mohm a square
+TopMetal2       11 mohm a square
+Via4            9 ohm a cut
+TopVia1         2.2 ohm a cut
+TopVia2         1.1 ohm a cut
+==============  ==================
+
+A row's figure is the voltage at its units with all 15 units conducting, divided by the total
+current.
+
+=============  =====  ==========  ============
+Row            Units  vss (mohm)  drain (mohm)
+=============  =====  ==========  ============
+0              4      82          118
+1              4      95          114
+2              3      92          93
+3              4      107         93
+all 15 units   15     94          105
+carried               100         110
+limit                 300         500
+=============  =====  ==========  ============
+
+Of the two means, the TopMetal2 spines and bars make 41 and 54 mohm and TopVia2 makes 35 mohm each.
+TopMetal1, TopVia1 and Via4 make the rest. A row that conducts alone sees 235 to 290 mohm.
+``cells/harko_analog.spice`` and every testbench that places ``pa_stage`` carry the rounded figures
+as ``rpath_vss`` (0.1 ohm) and ``rpath_drain`` (0.11 ohm) between the stage's ports and the pad
+nodes.
+
+The units' own stacks are not in these figures and are not carried. Each unit has two Via1 to Via3
+stacks on its switch sources (6.75 ohm), five stacks and five single Via4 cuts on its cascode drains
+(4.5 ohm) and the Via1 cuts of its ``mid`` strap (3.15 ohm), all worked from the cut counts and the
+via resistances above. At code 15 the units in parallel make about 0.45, 0.3 and 0.2 ohm of these.
+With one cut a level they were twice as large.
+
+The top-metal straps load the drain. Summed over every capacitor on the net in the extraction that
+``make layout`` writes, the drain has 151 fF, of which 87 fF is to vss, against 95 fF and 43 fF
+with the Metal4 and Metal5 spines. Code-15 power and drain efficiency of the drawn stage with the
+two resistors, from ``signoff sim signoff/pa_stage.toml carrier --corner tt`` and
+``--corner slow`` on the working tree after 8f0c8e7 with this layout:
+
+======  ==========  ================  ==========================
+Corner  Pout (dBm)  Drain efficiency  Before (Metal4, Metal5)
+======  ==========  ================  ==========================
+tt      2.34        35.1 %            2.36 dBm, 35.0 %
+slow    -0.30       29.5 %            -0.21 dBm, 29.9 %
+======  ==========  ================  ==========================
+
+The figures before are the README's, from ``signoff run signoff/harko.toml`` in ``.ci/run`` on
+commit 224fd89. The same two runs with both resistors set to 1 uohm (a copy of each run folder,
+rerun with ngspice) give 2.36 and -0.28 dBm, so the resistors cost 0.02 dB and the rest of the drop
+at slow is the drain's added load. Code 15 at slow keeps 0.7 dB over its limit of -1 dBm.
+
+The cell passes DRC (0 errors) and LVS (match) in
+``signoff run signoff/pa_stage.toml --only lock,drc,lvs,pex,goals -j 2`` on the same tree, with an
+area of 9688 um2.
 
 Results
 -------
@@ -140,12 +224,63 @@ and casc3, which has the largest hold capacitor, is the track next to the follow
 That keeps ``drv`` to casc3 at 7 fF and ``drv`` to the other gate nets under 1 fF. Every figure in this
 section is capacitance only, with no wire resistance.
 
+Extraction for simulation
+-------------------------
+
+The benches simulate both drawn cells from a capacitance extraction of our own,
+``layout/extract.tcl``, which ``make layout`` runs after each GDS is written
+(``CELL=pa_stage`` writes ``build/layout/pa_stage.spice``). Every configuration that lists the
+drawn cells names these netlists with ``extracted``, and signoff checks that each one matches its
+schematic and holds at least half of Magic's capacitance.
+
+Magic reads the GDS, flattens it and extracts capacitance only, with no wire resistance and no
+threshold on small capacitors, as the sign-off's own extraction does. The script then merges MOS
+fingers with the same model, finger size, gate, bulk and drain-source pair into one instance with
+``m`` and ``pre_layout=0`` (junction areas and perimeters summed on each net and shared out), keeps
+every non-zero capacitor and gives a net that only capacitors touch 1e15 ohm to ground. Nets keep
+Magic's names, so the ports and the driver's probed nets (``in``, ``rep``, ``x1`` and ``x3``) are
+labelled in the top cell, and the ports follow the schematic's ``.subckt`` line because the GDS
+does not keep Magic's port order.
+
+The stage goes from 320 instances (316 fingers and 4 MIM capacitors) to 76, with 72 MOS, and the
+driver from 34 to 23, with 20 MOS.
+
+We compared the two netlists on the code-15 bench with
+``signoff sim signoff/pa_stage.toml carrier --corner tt`` (and ``slow``, ``fast``) on the working
+tree after 8f0c8e7, with the layout of 8f0c8e7 and the carrier testbench that carries the
+estimated drain and ground resistors of the array. Each corner ran once with the ``extracted``
+keys and once in a copy of the configuration without them, which simulates the sign-off's own
+extraction. The two runs of a corner ran side by side, one thread each, and the wall times are
+from ``python3 -m harko.bench_times``.
+
+=============  ======  ==========  ================  ====================  =============
+Netlist        Corner  Pout (dBm)  Drain efficiency  Instances, stage      Wall time (s)
+                                                     and driver
+=============  ======  ==========  ================  ====================  =============
+merged         tt      2.3381      34.94 %           76 and 23             10
+merged         slow    -0.2309     29.81 %           76 and 23             10
+merged         fast    2.3464      29.95 %           76 and 23             10
+sign-off's     tt      2.3367      34.94 %           320 and 34            24
+sign-off's     slow    -0.2311     29.80 %           320 and 34            28
+sign-off's     fast    2.3435      29.98 %           320 and 34            27
+=============  ======  ==========  ================  ====================  =============
+
+The netlists agree within 0.003 dB and 0.03 points at every corner, against a bar of 0.05 dB and
+0.5 points, and the merged one runs 2.4 to 2.8 times faster. The stage's redrawn ground and drain
+were not part of this comparison. On the working tree after d74a71b with them and with the driver's
+probed nets labelled, ``signoff run signoff/pa_stage.toml --only lock,drc,lvs,pex,goals -j 2`` and
+the same run of ``signoff/pa_driver.toml`` accept both netlists, and the tt run of the carrier
+testbench gives 2.3359 dBm and 35.12 % from them against 2.3346 dBm and 35.13 % from the sign-off's
+own extraction (a copy of the configuration without ``extracted``).
+
+A merged instance keeps the kit's mismatch, scaled by its ``m``, so its spread is that of its
+fingers together. It takes one draw where each finger took its own, however, so the stage's and
+driver's draws in the calibration's mismatch samples change, and the spreads of the mismatch rows
+are a new draw. Their new spreads come from the next full sign-off.
+
 Estimated and open
 ------------------
 
-- The code-15 power row (``pout_code15``) has not run on the extracted stage. The carrier testbench
-  still instantiates ``pa_stage`` with its former nine ports and probes nodes inside ``pa_unit``,
-  which the flat extracted netlist does not keep.
 - The driver's testbench (``benches/wakeup_driver.sp``) runs the cascode gate drivers from vdd, the
   highest level that ``casc_bias`` gives, so its figure does not wait for the reservoir.
 - Wire and pad capacitance outside the drawn cells (array drain to the pad, the pad itself) are

@@ -351,9 +351,19 @@ foreach net $ports {
     incr index
 }
 
-# the wakeup bench sets in's initial voltage, so the net keeps its name under a layout fault
+# benches set or probe these nets, so they keep their names in every extraction
 box values [u $connector(in)] [u $cap_y] [u $connector(in)] [u $cap_y]
 label in c metal4
+# half a pitch above the lowest via, because Magic moves a label on a via to the via layer
+foreach net {rep x1 x3} {
+    set ys {}
+    foreach channel {nb gn gp pt} {
+        if {$net in $nets($channel)} { lappend ys $track_y($channel,$net) }
+    }
+    set y [expr {[tcl::mathfunc::min {*}$ys] + $pitch / 2.0}]
+    box values [u $connector($net)] [u $y] [u $connector($net)] [u $y]
+    label $net c metal4
+}
 
 # CHECK AND WRITE
 select top cell

@@ -60,18 +60,20 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc via {lower cut upper x y {size 0}} {
+# more cuts one above the other
+proc via {lower cut upper x y {size 0} {cuts 1}} {
     global pad
     set half [expr {($size > 0 ? $size : $pad) / 2.0}]
-    rect $lower [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    rect $upper [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    set extra [expr {($cuts - 1) * 0.23}]
+    rect $lower [expr {$x - $half}] [expr {$y - $half - $extra}] [expr {$x + $half}] [expr {$y + $half + $extra}]
+    rect $upper [expr {$x - $half}] [expr {$y - $half - $extra}] [expr {$x + $half}] [expr {$y + $half + $extra}]
+    rect $cut [expr {$x - 0.1}] [expr {$y - 0.1 - $extra}] [expr {$x + 0.1}] [expr {$y + 0.1 + $extra}]
 }
 
 # from Metal1 up to the named metal, pads large enough for the minimum area
-proc stack {x y top} {
+proc stack {x y top {cuts 1}} {
     foreach {lower cut upper} {metal1 via1 metal2 metal2 via2 metal3 metal3 via3 metal4 metal4 via4 metal5} {
-        via $lower $cut $upper $x $y 0.4
+        via $lower $cut $upper $x $y 0.4 $cuts
         if {$upper eq $top} break
     }
 }
@@ -279,6 +281,7 @@ set array_right [expr {$array_x + $columns_count * $slot_width}]
 
 set row 0
 set units_done 0
+set straps {}
 foreach letters $pattern {
     set base [expr {$array_y + $row * $row_pitch}]
     set drv_y [expr {$base + 0.3}]
@@ -298,8 +301,9 @@ foreach letters $pattern {
     rect psd $array_x $tie_y1 $array_right $tie_y2
     rect psc [expr {$array_x + 0.15}] [expr {$tie_y1 + 0.15}] [expr {$array_right - 0.15}] [expr {$tie_y2 - 0.15}]
     rect metal1 $array_x $tie_y1 $array_right $tie_y2
-    rect metal4 -2.0 $vss_y1 $array_right $vss_y2
-    rect metal5 -5.0 $drain_y1 $array_right $drain_y2
+    rect metal4 [expr {$row == 0 ? -2.0 : $array_x}] $vss_y1 $array_right $vss_y2
+    rect metal5 $array_x $drain_y1 $array_right $drain_y2
+    lappend straps $vss_y1 $vss_y2 $drain_y1 $drain_y2
 
     set column 0
     foreach letter $letters {
@@ -323,14 +327,16 @@ foreach letters $pattern {
             set colx [expr {$switch_ox + $colx}]
             set coly [expr {$switch_oy + $switch_cy}]
             # vias staggered, since neighbouring columns are closer than two via pads
+            # Stacks and Via1 on the current path have two cuts a level. With one, the source
+            # stacks alone were 13.5 ohm a unit, which a capacitance extraction does not see.
             if {$i % 2 == 0} {
-                set vy [expr {$coly - 0.5}]
+                set vy [expr {$coly - 0.75}]
                 rect metal1 [expr {$colx - 0.13}] [expr {$vy - 0.2}] [expr {$colx + 0.13}] [expr {$vy + 0.2}]
-                stack $colx $vy metal4
+                stack $colx $vy metal4 2
             } else {
                 set vy [expr {$coly + 0.5}]
                 rect metal1 [expr {$colx - 0.13}] [expr {$vy - 0.2}] [expr {$colx + 0.13}] [expr {$vy + 0.2}]
-                via metal1 via1 metal2 $colx $vy
+                via metal1 via1 metal2 $colx $vy 0 2
                 rect metal2 [expr {$colx - 0.1}] $vy [expr {$colx + 0.1}] $mid_y
                 lappend mids $colx
             }
@@ -344,12 +350,12 @@ foreach letters $pattern {
             set coly [expr {$cascode_oy + $cascode_cy}]
             if {$i % 2 == 0} {
                 rect metal1 [expr {$colx - 0.13}] [expr {$coly - 0.2}] [expr {$colx + 0.13}] [expr {$coly + 0.2}]
-                stack $colx $coly metal4
+                stack $colx $coly metal4 2
                 lappend drains $colx
             } else {
                 set vy [expr {$coly - 0.1}]
                 rect metal1 [expr {$colx - 0.13}] [expr {$vy - 0.2}] [expr {$colx + 0.13}] [expr {$vy + 0.2}]
-                via metal1 via1 metal2 $colx $vy
+                via metal1 via1 metal2 $colx $vy 0 2
                 rect metal2 [expr {$colx - 0.1}] $mid_y [expr {$colx + 0.1}] $vy
                 lappend mids $colx
             }
@@ -394,11 +400,47 @@ foreach letters $pattern {
 }
 set array_top [expr {$array_y + $row * $row_pitch}]
 
-# vss and drain spines on the array's left, vss down to the gate drivers' rail
-rect metal4 -2.0 0 -1.4 $array_top
+# the gate drivers' rail joins row 0's vss strap on the left
+rect metal4 -2.0 0 -1.4 [lindex $straps 1]
 rect metal1 -2.0 0 0 $rail
 stack -1.7 [expr {$rail / 2.0}] metal4
-rect metal5 -5.0 $array_y -3.0 $array_top
+
+# GROUND AND DRAIN ON THE TOP METALS
+# Every row's vss and drain straps rise through via arrays to TopMetal1 straps, which meet
+# TopMetal2 spines over the end dummies on both sides: drain outside, vss inside. The vss bar
+# over row 0 and the drain bar over row 3 join the two sides and carry the ports.
+set spine 4.9
+set overhang 3.0
+set outer_left [expr {$array_x - $overhang}]
+set outer_right [expr {$array_right + $overhang}]
+set inner_left [expr {$array_x + $slot_width}]
+set inner_right [expr {$array_right - $slot_width}]
+set drain_spines [list $outer_left [expr {$outer_left + $spine}] [expr {$outer_right - $spine}] $outer_right]
+set vss_spines [list [expr {$inner_left - $spine}] $inner_left $inner_right [expr {$inner_right + $spine}]]
+set top_straps {}
+foreach {vss_y1 vss_y2 drain_y1 drain_y2} $straps {
+    set top_y1 [expr {$drain_y1 - 0.28}]
+    set top_y2 [expr {$top_y1 + 4.0}]   ;# two rows of TopVia2
+    lappend top_straps $vss_y1 $vss_y2 $top_y1 $top_y2
+
+    # vss: Via4 in a band clear of the stacks' Via3, TopVia1 below it
+    rect metal5 $array_x $vss_y1 $array_right $vss_y2
+    rect metal6 [lindex $vss_spines 0] $vss_y1 [lindex $vss_spines 3] $vss_y2
+    rect via4 [expr {$array_x + 0.3}] [expr {$vss_y2 - 1.2}] [expr {$array_right - 0.3}] [expr {$vss_y2 - 0.1}]
+    rect via5 [expr {$inner_left + 0.4}] [expr {$vss_y1 + 0.32}] [expr {$inner_right - 0.4}] [expr {$vss_y2 - 1.3}]
+    foreach {x1 x2} $vss_spines { rect via6 $x1 $vss_y1 $x2 $vss_y2 }
+
+    # drain: TopVia1 above the drain pads' Via4
+    rect metal6 $outer_left $top_y1 $outer_right $top_y2
+    rect via5 [expr {$inner_left + 0.4}] [expr {$drain_y1 + 0.68}] [expr {$inner_right - 0.4}] [expr {$drain_y2 - 0.1}]
+    foreach {x1 x2} $drain_spines { rect via6 $x1 $top_y1 $x2 $top_y2 }
+}
+lassign [lrange $top_straps 0 3] first_vss_y1 first_vss_y2 first_drain_y1 first_drain_y2
+lassign [lrange $top_straps end-3 end] last_vss_y1 last_vss_y2 last_drain_y1 last_drain_y2
+foreach {x1 x2} $vss_spines { rect metal7 $x1 $first_vss_y1 $x2 $last_vss_y2 }
+foreach {x1 x2} $drain_spines { rect metal7 $x1 $first_drain_y1 $x2 $last_drain_y2 }
+rect metal7 [lindex $vss_spines 0] $first_vss_y1 [lindex $vss_spines 3] $first_vss_y2
+rect metal7 $outer_left $last_drain_y1 $outer_right $last_drain_y2
 
 # RAILS OF THE GATE DRIVERS
 set right [expr {max($gates_right, $array_right)}]
@@ -416,7 +458,7 @@ rect nwell -0.4 [expr {$pmos_bottom - 0.6}] [expr {$gates_right + 0.4}] [expr {$
 foreach net [array names array_stubs] {
     set array_nets($net) [lsort -real -unique [lmap stub $array_stubs($net) {lindex $stub 0}]]
 }
-set x_connector [expr {$right + 1.0}]
+set x_connector [expr {$outer_right + 1.0}]
 foreach net [concat code3 code2 code1 code0 vcasc drv casc3 casc2 casc1 casc0 $nets(nb) $nets(gn) $nets(gp) $nets(pt)] {
     if {[info exists connector($net)]} continue
     set ys {}
@@ -508,9 +550,9 @@ proc port_label {net layer x y index} {
 set index 1
 foreach net $ports {
     switch $net {
-        drain { port_label $net metal5 -4.0 [expr {($array_y + $array_top) / 2.0}] $index }
+        drain { port_label $net metal7 [expr {($array_x + $array_right) / 2.0}] [expr {($last_drain_y1 + $last_drain_y2) / 2.0}] $index }
         vdd { port_label $net metal1 0.1 [expr {$y_vdd_bottom + $rail / 2.0}] $index }
-        vss { port_label $net metal1 0.1 [expr {$rail / 2.0}] $index }
+        vss { port_label $net metal7 [expr {($array_x + $array_right) / 2.0}] [expr {($first_vss_y1 + $first_vss_y2) / 2.0}] $index }
         default {
             if {[info exists connector($net)]} {
                 port_label $net metal4 $connector($net) [lindex $connector_ys($net) 0] $index
