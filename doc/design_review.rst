@@ -9,7 +9,122 @@ cut with the fix made here and what covers it. "open" means that the fix is not 
 yet, and the pending item in ``signoff/pending`` is named. Rows are in ``signoff/harko.limits.toml``
 or in the project's part of ``signoff/harko.toml``.
 
-The plan had been reviewed before any design work. Those earlier findings follow in their own table.
+The drawn core was reviewed later, and its findings come first. The plan had been reviewed before
+any design work, and those earlier findings follow in their own table.
+
+Review of the drawn core
+------------------------
+
+The corners work and the drawn driver and stage (main at 8f0c8e7) were read again as a design
+review, by three reviewers: one on the RF path and casc_bias, one on calibration and the sequence,
+and one on whether every figure can fail. They read the netlists, the layout, the benches, the
+measurement code and the raw files of a sign-off rerun on a clean clone, and worked cases by hand.
+D13 also rests on one timing comparison of two extracted netlists. D1, D3, D4, D6, D8, D11 and D12
+stay open and are named so, each with its item in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 31 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in this repository
+     - Covered by
+   * - D1
+     - Between pulses the mirror drains of casc_bias rest at vdd and its sense nodes collapse, so
+       every pulse start kicks the loop: at fast vcasc dips to 0.890 V and then overshoots its
+       continuous-wave level by 8.3 %, and the code-15 envelope starts 1.6 dB high.
+     - high
+     - Open. The output that pulls down as hard as it pulls up and the parked mirror drains are
+       not built.
+     - rows ``vcasc_recovery`` and ``pulse_vs_cw``, both pending
+   * - D2
+     - Every row's ground joined one 0.6 um Metal4 spine, about 7 ohm common to all 15 units, and the
+       drain ran on a 2 um Metal5 spine, about 2.6 ohm. The capacitance-only extraction saw neither.
+     - high
+     - Ground and drain are on the top metals: a TopMetal1 strap over each row with its via array,
+       TopMetal2 spines on both sides of the array, and both ports on TopMetal2. The path
+       resistance worked from the drawn widths and cut counts is 94 mohm common in the ground and
+       105 mohm in the drain (``layout.rst``), carried as 0.1 and 0.11 ohm at the stage's ports in
+       ``harko_analog`` and every testbench that holds the stage.
+     - ``pout_code15``, ``drain_efficiency`` and ``power_span`` with the carried resistance; DRC and
+       LVS of ``pa_stage``
+   * - D3
+     - At slow casc_bias stops regulating short of vdd, with the pass dropping 46 mV, and code 15
+       is -1.59 dBm at the crossing ss, 1.08 V, 85 C.
+     - medium
+     - Open.
+     - ``pout_code15``; pending ``crossing_slow_hot_power``
+   * - D4
+     - The ratings are read with ideal supplies and both grounds on the bench's ground, while about
+       70 mV of bounce through the vss_pa bond would use the last of the LV margin at fast.
+     - medium
+     - Open.
+     - pending ``rating_bonds``
+   * - D5
+     - Nothing held the detector and replica between wake-ups, so data pulses pumped the detector
+       up and the next search dropped bit 3: code 7 and -6.08 dBm at slow, run on the circuit
+       before the fix (``failures.rst``).
+     - high
+     - While cal_on is low, cal_bias opens both follower drains with matched PMOS switches, ties
+       the open drains low and clamps both hold nodes, so every search starts from the same state
+       with the followers settling upward and no follower current (``calibration.rst``). Pulse
+       energy moved 0.49 % and standby current fell.
+     - row ``calibrated_power_rewake`` at tt, slow and fast (calib bench with the hold nodes
+       started at 0.65 V and the real timing of the first strobe)
+   * - D6
+     - A rate change while the divider runs can lock its Johnson ring in an invalid state.
+     - medium
+     - Open.
+     - pending ``divider_rate_change``
+   * - D7
+     - The calibrated power averaged each pulse from 40 ns after its edge, and the pulse against
+       continuous wave was printed only when the last trial ran the final code.
+     - medium
+     - ``channel.pcal_dbm`` is the mean power over each pulse from 10 ns after the bit_clk rise to
+       its fall, and ``pulse_vs_cw_db`` compares it with the settled power of the trial that last
+       ran the final code.
+     - rows ``calibrated_power`` and ``pulse_vs_cw`` (pending, D1); tests in ``tests/test_post.py``
+   * - D8
+     - In RUN the clock gate of harko_cal passes the clock, 2 to 4 uW that no idle figure holds.
+     - low
+     - Open.
+     - pending ``idle_logic_clock``
+   * - D9
+     - Worst-of-many picks were tested with one candidate: a rating walk that rated only the first
+       device of each kind and a ripple that took the better reading both passed.
+     - medium
+     - Tests with two candidates, the worst first and then second.
+     - ``make test``: the mutations ``rating_first_device_only`` and ``ripple_better_reading``
+   * - D10
+     - A reader that clamped the point count, three slots for four bits, a bit counter fixed at 0,
+       a standby window with the start-up, an idle correction of the wrong sign and a nan in a raw
+       file each passed every test.
+     - medium
+     - Raw files cut at whole rows with the message matched, a nan case, currents that follow the
+       pulses, a channel with two slots after ready, a standby plot with a start-up transient and a
+       pulse with a large idle power.
+     - ``make test``: each one-line mutation in ``tests/mutations/`` is applied to a copy of the
+       tree by ``tests/test_mutations.py`` and must fail a test. All eleven do.
+   * - D11
+     - The comparator offset row runs at the typical common mode alone.
+     - low
+     - Open.
+     - pending ``comparator_offset_corners``
+   * - D12
+     - casc_bias carries no wire loads, and the bypass first pulse runs at tt alone.
+     - low
+     - Open.
+     - pending ``casc_bias_wire_loads``
+   * - D13
+     - CI took 96 minutes on a slower 8-core machine (685 CPU-minutes), because the extracted
+       stage had one device per finger.
+     - high
+     - ``layout/extract.tcl`` extracts both drawn cells with parallel fingers merged, every
+       capacitor kept, and every configuration simulates that netlist. It agrees with the sign-off's
+       own extraction within 0.003 dB and runs 2.4 to 2.8 times faster (``layout.rst``).
+     - the bench table in the README, pending ``ci_time`` where it is over budget
 
 Review of the first cut
 -----------------------

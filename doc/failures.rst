@@ -273,7 +273,7 @@ Pulses at fast start 2.6 dB high
   +0.44 to +0.46 dB.
 - Fix: none yet. The calibration reads the settled part of each trial, so the calibrated power is
   the settled power, and the pulse energy at fast is the higher for the overshoot. Listed in
-  ``signoff/pending`` (pulse_start_overshoot).
+  ``signoff/pending`` (row pulse_vs_cw).
 
 Code step over 1.4 dB at tt and fast
 ------------------------------------
@@ -313,7 +313,7 @@ Envelope at the fast corner, read at the review
   higher than the settled level.
 - Cause: the pulse-start overshoot above; the tick was not looked into and may be the envelope's
   window straddling the turn-off.
-- Fix: none yet (pending pulse_start_overshoot).
+- Fix: none yet (pending row pulse_vs_cw).
 
 Second wake-up started from a pumped detector
 ---------------------------------------------
@@ -333,3 +333,30 @@ Second wake-up started from a pumped detector
   (``calibration.rst``, Hold between wake-ups). The same case then keeps bit 3 with a margin of
   -28.8 mV and ends at code 10, -3.29 dBm (the same command on the tree with the fix). It is kept
   as the row calibrated_power_rewake at every corner.
+
+Array ground on a thin spine
+----------------------------
+
+- Seen at the design review of the drawn core, by hand from ``layout/pa_stage.tcl``: every row's
+  vss strap joined one 0.6 um Metal4 spine, about 7 ohm common to all 15 units, and the drain ran on
+  a 2 um Metal5 spine, about 2.6 ohm. The capacitance-only extraction carries neither, so no bench
+  could see it, and 13 ohm of common source resistance had once cost 3.5 dB at slow.
+- Cause: the array's straps were drawn for capacitance, on the same metals as the routing, and the
+  simulated netlist had no wire resistance to show what they cost.
+- Fix: ground and drain on TopMetal1 straps and TopMetal2 spines on both sides of the array, ports
+  on TopMetal2, and the remaining path (94 and 105 mohm, ``layout.rst``) carried as series resistors
+  at the stage's ports. Code 15 at slow went from -0.21 to -0.30 dBm, nearly all of it from the
+  straps' added drain capacitance (``signoff sim signoff/pa_stage.toml carrier --corner slow`` on the
+  working tree after 8f0c8e7).
+
+Sign-off time from finger-by-finger extraction
+----------------------------------------------
+
+- Seen in ``.ci/run`` of 8f0c8e7 on a slower 8-core machine: 96 minutes, 685 CPU-minutes, one channel
+  run up to 48 minutes, against CI's limit of 120.
+- Cause: the sign-off's extraction writes the stage as 316 one-finger devices, 108 of them dummies,
+  and every bench that holds the stage solves all of them.
+- Fix: ``layout/extract.tcl`` merges parallel fingers into one instance with ``m``, and every
+  configuration simulates that netlist. One channel run at tt took 412 s against 1331 s
+  (``signoff sim signoff/harko.toml channel --corner tt`` on a clone of 8f0c8e7, and on a clone of
+  d74a71b with the merged extraction, the latter beside five other runs).

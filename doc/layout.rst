@@ -31,7 +31,8 @@ one end, screened from the NAND outputs, which kicked a code line 0.19 V over vd
 The driver (``layout/pa_driver.tcl``) has its 24 transistors and both rhigh resistors in the two rows.
 The coupling capacitor sits right of the Metal4 columns. Its bottom plate reaches the ``in`` column
 through a Metal5 tab and Via4, and its top plate carries ``rf_in`` on a TopMetal1 tab. The
-``in`` net is labelled in the top cell because the wakeup testbench sets its initial voltage.
+nets ``in``, ``rep``, ``x1`` and ``x3`` are labelled in the top cell, because the wakeup testbench
+sets the initial voltage of ``in`` and the pulse and quiet testbenches probe all four.
 
 .. image:: layout_pa_stage.png
 
@@ -176,18 +177,21 @@ area of 9688 um2.
 Results
 -------
 
-Figures from ``signoff run -j 3 signoff/pa_driver.toml`` on the working tree with the resized driver
-and its new track order, and for the stage from
-``signoff run -j 2 signoff/pa_stage.toml --only lock,drc,lvs,pex,goals`` on the working tree with
-the code tracks moved, with the unit of a 9 um switch (three fingers) under a 27 um cascode (nine
-fingers).
+Figures from ``signoff run signoff/pa_driver.toml --only lock,drc,lvs,pex,goals -j 2`` and the same
+run of ``signoff/pa_stage.toml`` on the working tree after d74a71b, with the stage's ground and drain
+on the top metals and the driver's probed nets labelled. The unit is a 9 um switch (three fingers)
+under a 27 um cascode (nine fingers). The wiring is the sum of the project's extraction
+(``layout/extract.tcl``), which signoff simulates.
 
 ==========  =====================  ========  ==============  ===================
 Cell        DRC (KLayout deck)     LVS       Area (um2)      Extracted wiring
 ==========  =====================  ========  ==============  ===================
 pa_driver   0 errors               match     2730            158 fF
-pa_stage    0 errors               match     9849            686 fF
+pa_stage    0 errors               match     9688            775 fF
 ==========  =====================  ========  ==============  ===================
+
+The start-up and net loads below were run before the ground and drain moved to the top metals,
+on the tree with the code tracks moved.
 
 Start-up of the drawn driver (row ``driver_startup``, at most 150 ns) from
 ``signoff sim signoff/pa_driver.toml wakeup --corner tt,slow,fast`` on the same tree, with both the
@@ -287,6 +291,13 @@ Estimated and open
   still estimates in the testbenches.
 - The unit has no layout of its own, so both configurations name ``cells/pa_unit.spice`` as a second
   schematic file of ``pa_stage`` for LVS.
+- Each unit's via stacks (Via1 to Via3 on the switch sources, the cascode drains and the ``mid``
+  strap) have two cuts a level. Their resistance is in no netlist: worked from the cut counts it is
+  about 0.95 ohm for all 15 units in parallel, and a hand-edited copy of the slow code-15 run with a
+  lumped 1.8 ohm (one cut a level) lost 0.27 dB, so about 0.13 dB is expected at slow. This is an
+  estimate, not a simulated figure.
+- The four 0.5 pF drain capacitors that the detector and the replica gained (``cal_bias`` switches
+  their drains) are schematic only, as are the followers.
 - Magic's own check reports MIM.e beside every capacitor tab on TopMetal1. The KLayout deck, which
   signs off, finds nothing there.
 
