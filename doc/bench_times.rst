@@ -430,6 +430,13 @@ number of cores. Three attempts at the CI time are recorded: shorter benches (96
 all cores to the models configuration with the drawn cells beside it (d210299, cut off before it
 ended) and the same on d605542 (3432 s). ``ci_time`` stays in ``signoff/pending``.
 
+The channel deck was not shortened in the end. With both drawn cells simulated from the project's
+merged extraction (``layout/extract.tcl``), ``.ci/run`` on a clean clone of commit 08a3acd with an
+empty HOME took 24.5 minutes, 1436 s of it the sign-off, in about 183 CPU-minutes, with the longest
+run a channel run of 1154 s (table in the README). Every gap before a measured pulse is as it was.
+CI's aim of 30 minutes and the plan's budget of 200 CPU-minutes are met, so ``ci_time`` left
+``signoff/pending``.
+
 Design failures
 ---------------
 

@@ -124,7 +124,8 @@ stay open and are named so, each with its item in ``signoff/pending``.
      - ``layout/extract.tcl`` extracts both drawn cells with parallel fingers merged, every
        capacitor kept, and every configuration simulates that netlist. It agrees with the sign-off's
        own extraction within 0.003 dB and runs 2.4 to 2.8 times faster (``layout.rst``).
-     - the bench table in the README, pending ``ci_time`` where it is over budget
+     - the bench table in the README: ``.ci/run`` of 08a3acd took 24.5 minutes, with a sign-off of
+       about 183 CPU-minutes and no run over 20 minutes
 
 Review of the first cut
 -----------------------
@@ -363,7 +364,7 @@ work. A second reading added R1 to R4.
      - high
      - The mismatch samples run the search without the divider, one short transient a decision. The
        sign-off of the current cells still took 58 minutes on 8 cores, against 30.
-     - CI's own time, open (pending ``ci_time``)
+     - CI's own time, 24.5 minutes in ``.ci/run`` of 08a3acd (README, Bench times)
    * - R1
      - The rows that the specification sets on the extracted layout could be judged on the schematic.
      - high

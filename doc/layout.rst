@@ -280,7 +280,10 @@ own extraction (a copy of the configuration without ``extracted``).
 A merged instance keeps the kit's mismatch, scaled by its ``m``, so its spread is that of its
 fingers together. It takes one draw where each finger took its own, however, so the stage's and
 driver's draws in the calibration's mismatch samples change, and the spreads of the mismatch rows
-are a new draw. Their new spreads come from the next full sign-off.
+are a new draw. In ``.ci/run`` of commit 08a3acd the 20 samples gave -4.66 to -3.32 dBm at tt,
+-4.07 to -3.20 dBm at slow and -4.77 to -3.37 dBm at fast, against -4.58 to -3.27, -4.05 to -3.40
+and -4.66 to -3.39 dBm with one draw a finger in ``.ci/run`` of 224fd89. Every sample is inside
+-5.5 to -2.5 dBm.
 
 Estimated and open
 ------------------

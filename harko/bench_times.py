@@ -2,7 +2,7 @@
 
 Each run is one single-threaded ngspice process, so its wall time is close to its CPU time when no
 more runs than cores go at once. The simulated time lists the stop time of each tran line of the deck,
-once, even where a control loop repeats it.
+once, even where a control loop repeats it. A stop set from a control variable is shown as such.
 """
 
 import os
@@ -15,6 +15,8 @@ SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 def seconds(text):
+    if text.startswith("$"):
+        return None
     match = re.fullmatch(r"([0-9.eE+-]+)([fpnum]?)s?", text.lower())
     if not match:
         raise ValueError(f"unreadable time {text!r}")
@@ -50,8 +52,9 @@ def main(spec_folder):
     for bench, items in table.items():
         walls = [wall for _, wall, _ in items]
         total += sum(walls)
-        simulated = " + ".join(f"{stop * 1e9:.0f}" for stop in max(sim for _, _, sim in items))
-        print(f"| {bench} | {len(items)} | {simulated} ns | {min(walls):.0f} to {max(walls):.0f} | {sum(walls) / 60:.1f} |")
+        stops = max((sim for _, _, sim in items), key=len)
+        simulated = " + ".join("set in the run" if stop is None else f"{stop * 1e9:.0f} ns" for stop in stops)
+        print(f"| {bench} | {len(items)} | {simulated} | {min(walls):.0f} to {max(walls):.0f} | {sum(walls) / 60:.1f} |")
     print(f"| all | {sum(len(items) for items in table.values())} | | | {total / 60:.1f} |")
 
 
