@@ -4,7 +4,13 @@ Crossings
 The sign-off holds every row at three corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, passives
 wcs) and fast (ff, 1.32 V, 85 C, passives bcs). The specification's ranges also allow the crossings
 that those three leave out, so each block's shortest bench was run once at five more corners,
-defined in ``signoff/crossings/harko.toml``:
+defined in ``signoff/crossings/harko.toml`` (table below).
+
+The figures on this page are from the commits that each section names. The stage's ground and
+drain on the top metals, the merged extraction and the switched follower drains of cal_bias came
+later (commit 08a3acd), and the crossings have not been run again since.
+
+The corners are:
 
 .. list-table::
    :header-rows: 1
