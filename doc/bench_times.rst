@@ -434,8 +434,10 @@ The channel deck was not shortened in the end. With both drawn cells simulated f
 merged extraction (``layout/extract.tcl``), ``.ci/run`` on a clean clone of commit 08a3acd with an
 empty HOME took 24.5 minutes, 1436 s of it the sign-off, in about 183 CPU-minutes, with the longest
 run a channel run of 1154 s (table in the README). Every gap before a measured pulse is as it was.
-CI's aim of 30 minutes and the plan's budget of 200 CPU-minutes are met, so ``ci_time`` left
-``signoff/pending``.
+The same on commit 4ba0890 (docs and this page's parser only) took 26.1 minutes, 1534 s of it the
+sign-off, in about 195 CPU-minutes, with the longest channel run at 1253 s. CI's aim of 30 minutes
+and the plan's budget of 200 CPU-minutes are met in both runs, but the budget's 20 minutes a run
+is not in the second, so ``ci_time`` stays in ``signoff/pending`` with both figures.
 
 Design failures
 ---------------

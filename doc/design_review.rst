@@ -124,8 +124,8 @@ stay open and are named so, each with its item in ``signoff/pending``.
      - ``layout/extract.tcl`` extracts both drawn cells with parallel fingers merged, every
        capacitor kept, and every configuration simulates that netlist. It agrees with the sign-off's
        own extraction within 0.003 dB and runs 2.4 to 2.8 times faster (``layout.rst``).
-     - the bench table in the README: ``.ci/run`` of 08a3acd took 24.5 minutes, with a sign-off of
-       about 183 CPU-minutes and no run over 20 minutes
+     - the bench table in the README: ``.ci/run`` of 4ba0890 took 26.1 minutes and about 195
+       CPU-minutes, with one channel run of 1253 s, over 20 minutes (pending ``ci_time``)
 
 Review of the first cut
 -----------------------
@@ -364,7 +364,8 @@ work. A second reading added R1 to R4.
      - high
      - The mismatch samples run the search without the divider, one short transient a decision. The
        sign-off of the current cells still took 58 minutes on 8 cores, against 30.
-     - CI's own time, 24.5 minutes in ``.ci/run`` of 08a3acd (README, Bench times)
+     - CI's own time, 26.1 minutes in ``.ci/run`` of 4ba0890 (README, Bench times; pending
+       ``ci_time`` for one run over 20 minutes)
    * - R1
      - The rows that the specification sets on the extracted layout could be judged on the schematic.
      - high

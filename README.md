@@ -159,39 +159,41 @@ configuration on every core, with the two drawn cells' configurations beside it 
 
 ## Bench times
 
-From `.ci/run` on a clean clone of commit 08a3acd on the design machine, 8 cores, with an empty
+From `.ci/run` on a clean clone of commit 4ba0890 on the design machine, 8 cores, with an empty
 HOME and nothing else running: the models configuration on all eight cores and the drawn cells'
 configurations beside it on two jobs each, every run on one thread (printed by
-`python3 -m harko.bench_times`). The whole `.ci/run` took 24.5 minutes and the sign-off 1436 s,
-within CI's aim of 30 minutes. The runs of the models configuration add up to 179.7 CPU-minutes,
-and with the drawn cells' 3.1 (their planted faults, 38 s, are not in the table) the sign-off is
-about 183 CPU-minutes, within the budget of 200. The longest run is a channel run of 1154 s.
+`python3 -m harko.bench_times`). It exited 0. The whole `.ci/run` took 26.1 minutes and the
+sign-off 1534 s, within CI's aim of 30 minutes. The runs add up to 195.4 CPU-minutes (the drawn
+cells' planted faults, 38 s, are not in the table), within the budget of 200. The longest run, the
+channel at one corner, took 1253 s, over the budget's 20 minutes a run (pending `ci_time`). The
+`.ci/run` of 08a3acd, the same circuits, took 24.5 minutes, 182.8 CPU-minutes and 1154 s for its
+longest run.
 
 | Bench | Runs | Simulated time | Wall time a run (s) | All runs (CPU-min) |
 |---|---|---|---|---|
-| average | 1 | 2400 ns | 331 | 5.5 |
-| calib | 63 | set in the run, and 40 ns | 41 to 85 | 54.0 |
-| carrier | 3 | 300 ns | 123 to 136 | 6.6 |
-| channel | 3 | 2900 ns | 782 to 1154 | 45.8 |
-| code_step | 3 | 50 ns | 26 to 63 | 2.5 |
-| comparator | 3 | 2090 ns | 31 to 32 | 1.6 |
-| comparator_offset | 200 | 10 ns | 3 to 4 | 10.2 |
-| detector | 3 | 2415 ns | 212 to 236 | 11.3 |
-| divider | 4 | 3900 ns | 105 to 205 | 9.3 |
-| pulse | 3 | 1750 ns | 205 to 283 | 11.6 |
-| quiet | 4 | 200 ns | 41 to 45 | 2.9 |
-| standby | 1 | 1200 ns | 249 | 4.1 |
-| vcasc | 3 | 1800 ns | 205 to 213 | 10.5 |
-| vcasc_start | 3 | 200 ns | 22 to 23 | 1.1 |
-| wakeup | 3 | 200 ns | 52 to 55 | 2.7 |
-| pa_stage: carrier | 3 | 51 ns | 11 to 22 | 0.9 |
-| pa_driver: wakeup | 3 | 200 ns | 39 to 48 | 2.2 |
-| all | 306 | | | 182.8 |
+| average | 1 | 2400 ns | 354 | 5.9 |
+| calib | 63 | set in the run, and 40 ns | 42 to 85 | 57.4 |
+| carrier | 3 | 300 ns | 137 to 165 | 7.3 |
+| channel | 3 | 2900 ns | 849 to 1253 | 49.9 |
+| code_step | 3 | 50 ns | 25 to 63 | 2.5 |
+| comparator | 3 | 2090 ns | 32 to 35 | 1.7 |
+| comparator_offset | 200 | 10 ns | 3 | 10.2 |
+| detector | 3 | 2415 ns | 223 to 246 | 11.9 |
+| divider | 4 | 3900 ns | 117 to 224 | 10.3 |
+| pulse | 3 | 1750 ns | 218 to 327 | 12.8 |
+| quiet | 4 | 200 ns | 41 to 46 | 2.9 |
+| standby | 1 | 1200 ns | 271 | 4.5 |
+| vcasc | 3 | 1800 ns | 207 to 216 | 10.6 |
+| vcasc_start | 3 | 200 ns | 22 to 24 | 1.2 |
+| wakeup | 3 | 200 ns | 51 to 59 | 2.7 |
+| pa_stage: carrier | 3 | 51 ns | 13 to 21 | 0.9 |
+| pa_driver: wakeup | 3 | 200 ns | 48 to 60 | 2.6 |
+| all | 306 | | | 195.4 |
 
 The sign-off of commit d605542 took 409 CPU-minutes with the sign-off's own extraction, one device a
 finger. The merged extraction took a channel run at tt from 1331 s to 412 s (`doc/failures.rst`).
 The calib bench's 63 runs are 20 samples at each of three corners and the three runs of the
-rewake case.
+rewake case. Every figure of the results above is the same in both runs.
 
 ## Packages
 
