@@ -125,6 +125,10 @@ Bench and test traps
 - In the logic's Icarus bench, Icarus 13's ``$isunknown`` reported 1 on a fully known concatenation, so
   the bench checks ``^{...} !== 1'bx`` instead. With rst_n declared as 0 the flip-flops saw no falling
   edge and never reset, so the bench drives rst_n from unknown to 0 at 1 ns.
+- The bench-time table stopped ``.ci/run`` of 08a3acd with exit 1 after a complete sign-off, because
+  the calib bench's ``tran`` now takes its stop from a control variable (``$&t_stop``) and
+  ``harko/bench_times.py`` read only numbers. It now shows such a stop as set in the run, and the
+  ``.ci/run`` of 4ba0890 passed.
 
 Calibration bench cut short by the reset fix
 --------------------------------------------
