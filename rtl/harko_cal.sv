@@ -49,13 +49,14 @@ module harko_cal (
     end
 
     // CLOCK GATE
-    // The clock keeps running for one edge after en_sync falls so that the state
-    // machine can return to idle.
+    // The clock passes only while the state must move: from a wake-up to RUN, and for the one
+    // edge after en_sync falls that returns the state machine to idle. Between pulses in RUN
+    // the registers hold, so only the synchroniser and the gate's latch are clocked.
     logic gclk;
 
     harko_cal_clock_gate clock_gate (
         .clk   (clk),
-        .enable(en_sync | (phase != IDLE)),
+        .enable(en_sync ? (phase != RUN) : (phase != IDLE)),
         .gclk  (gclk)
     );
 
