@@ -35,6 +35,23 @@ $(VVP)/cosim_one.vvp: $(COSIM_SOURCES)
 	@mkdir -p $(VVP)
 	iverilog -g2012 -s cosim_top -P cosim_top.PATTERN=4\'b1000 -P cosim_top.LENGTH=4 -o $@ $(COSIM_SOURCES)
 
+# SYNTHESISED LOGIC FOR SPICE
+LOGIC := build/logic
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+
+.PHONY: logic
+all: logic
+logic: $(LOGIC)/harko_cal.spice
+
+$(LOGIC)/harko_cal.v $(LOGIC)/harko_cal.json &: rtl/harko_cal.sv flow/synth_logic.tcl
+	@mkdir -p $(LOGIC)
+	TMPDIR=/tmp LIBERTY=$(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib RTL=$< \
+	  NETLIST=$(LOGIC)/harko_cal.v JSON=$(LOGIC)/harko_cal.json \
+	  yosys -q -c flow/synth_logic.tcl -l $(LOGIC)/synth.log >/dev/null
+
+$(LOGIC)/harko_cal.spice: $(LOGIC)/harko_cal.json flow/write_spice.py
+	python3 flow/write_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
 # TESTS
 test: setup all
 	$(PYTHON) -m pytest -q tests

@@ -7,8 +7,10 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MUTATIONS = sorted((ROOT / "tests" / "mutations").glob("*.patch"))
-# the logic bench and this file itself are left out of each mutated run
-OTHERS = ["--ignore=tests/test_harko_cal.py", "--ignore=tests/test_mutations.py"]
+# The logic and model tests and this file itself are left out of each mutated run, because the
+# copy holds only harko/ and tests/.
+OTHERS = ["--ignore=tests/test_harko_cal.py", "--ignore=tests/test_logic.py", "--ignore=tests/test_model.py",
+          "--ignore=tests/test_mutations.py"]
 
 
 def test_every_mutation_is_listed():
