@@ -19,7 +19,7 @@ The corners work and the drawn driver and stage (main at 8f0c8e7) were read agai
 review, by three reviewers: one on the RF path and casc_bias, one on calibration and the sequence,
 and one on whether every figure can fail. They read the netlists, the layout, the benches, the
 measurement code and the raw files of a sign-off rerun on a clean clone, and worked cases by hand.
-D13 also rests on one timing comparison of two extracted netlists. D1, D3, D4, D6, D8, D11 and D12
+D13 also rests on one timing comparison of two extracted netlists. D1, D3, D4, D6, D11 and D12
 stay open and are named so, each with its item in ``signoff/pending``.
 
 .. list-table::
@@ -89,8 +89,11 @@ stay open and are named so, each with its item in ``signoff/pending``.
    * - D8
      - In RUN the clock gate of harko_cal passes the clock, 2 to 4 uW that no idle figure holds.
      - low
-     - Open.
-     - pending ``idle_logic_clock``
+     - The gate's enable is ``phase != RUN`` while en_sync is high, so in RUN only the two
+       synchroniser flip-flops and the gate's latch are clocked. The model's idle power takes the
+       synthesised netlist and the running divider in RUN from their own transistor run.
+     - the model bench (``idle_logic_uw``, ``benches/model_idle.sp``), the logic bench's check that
+       the gated clock stops
    * - D9
      - Worst-of-many picks were tested with one candidate: a rating walk that rated only the first
        device of each kind and a ripple that took the better reading both passed.

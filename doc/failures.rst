@@ -364,3 +364,26 @@ Sign-off time from finger-by-finger extraction
   configuration simulates that netlist. One channel run at tt took 412 s against 1331 s
   (``signoff sim signoff/harko.toml channel --corner tt`` on a clone of 8f0c8e7, and on a clone of
   d74a71b with the merged extraction, the latter beside five other runs).
+
+The idle deck of the model stalled at 3 Mb/s
+--------------------------------------------
+
+- Seen in the model bench's first idle deck at tt, with the divider at rate 00: ngspice stopped on
+  a time step that was too small after 444 points. With ``.option reltol=1e-5``, as in the divider
+  bench, it ran but took 118 s against 59 s.
+- Cause: the stall of a reference buffer that the divider bench also meets at reltol 1e-3 (its
+  deck's comment).
+- Fix: the idle deck runs the divider at rate 11 (0.3 Mb/s) with the sign-off's tolerance, and
+  checks that its ten-stage ring turns at least three times in the three reference periods that
+  it averages (``benches/model_idle.sp``).
+
+A planted fault that the model did not catch
+--------------------------------------------
+
+- Seen in the model bench's chain at tt on a copy with casc_bias's reference resistor drawn 15 um
+  instead of 150 um: idle power rose from 13.7 to 38.3 uW and the code-15 pulse from 984 to
+  1238 pJ, so the ratio of 0.3 to 3 Mb/s stayed near 12 %, under the rate_scaling row's 13 %.
+- Cause: with a code-15 pulse of about 1 nJ the ratio passes 13 % only with more than about 55 uW
+  of idle power, and the larger reference also raises the pulse energy, which pulls the ratio down.
+- Fix: the planted fault is the run gate of casc_bias on en instead of on the pulses
+  (``tests/faults/casc_run_on_en.patch``). The chain on that copy drew 384 uW between pulses at tt.

@@ -3,6 +3,8 @@
 Each run is one single-threaded ngspice process, so its wall time is close to its CPU time when no
 more runs than cores go at once. The simulated time lists the stop time of each tran line of the deck,
 once, even where a control loop repeats it. A stop set from a control variable is shown as such.
+A command bench's run is timed from its command line to the end of its log, and its simulated time
+reads "command", because its decks are its own.
 """
 
 import os
@@ -32,6 +34,13 @@ def runs(spec_folder):
         for run in sorted(os.listdir(bench_folder)):
             folder = os.path.join(bench_folder, run)
             deck = os.path.join(folder, "run.sp")
+            command = os.path.join(folder, "command.log.cmd")
+            if os.path.isfile(command) and not os.path.isfile(deck):
+                log = os.path.join(folder, "command.log")
+                if not os.path.isfile(log):
+                    raise FileNotFoundError(f"{folder}: a command run with no command.log")
+                table[bench].append((run, os.path.getmtime(log) - os.path.getmtime(command), ("command",)))
+                continue
             if not os.path.isfile(deck):
                 continue
             ends = [os.path.join(folder, name) for name in ("post.log", "run.log") if os.path.isfile(os.path.join(folder, name))]
@@ -53,7 +62,10 @@ def main(spec_folder):
         walls = [wall for _, wall, _ in items]
         total += sum(walls)
         stops = max((sim for _, _, sim in items), key=len)
-        simulated = " + ".join("set in the run" if stop is None else f"{stop * 1e9:.0f} ns" for stop in stops)
+        simulated = " + ".join(
+            stop if isinstance(stop, str) else "set in the run" if stop is None else f"{stop * 1e9:.0f} ns"
+            for stop in stops
+        )
         print(f"| {bench} | {len(items)} | {simulated} | {min(walls):.0f} to {max(walls):.0f} | {sum(walls) / 60:.1f} |")
     print(f"| all | {sum(len(items) for items in table.values())} | | | {total / 60:.1f} |")
 

@@ -50,9 +50,14 @@ def listed_cells(netlist_text):
     return set(re.findall(r"^\s*\.subckt\s+(\S+)", netlist_text, flags=re.MULTILINE | re.IGNORECASE))
 
 
-def compose(deck, env, params):
+def compose(deck, env, params, mismatch=False):
     """The deck under signoff's header and netlist, with its own copies of listed cells left out."""
     header = pathlib.Path(env["SIGNOFF_HEADER"]).read_text()
+    if mismatch:
+        header, count = re.subn(r"^(\.lib\s+\S+/cornerMOS(?:lv|hv)\.lib\s+mos_\w\w)\s*$", r"\1_mismatch", header,
+                                flags=re.MULTILINE)
+        if count != 2:
+            raise ModelBenchError(f"{count} MOS corner lines in the header, two expected")
     netlist = env["SIGNOFF_NETLIST"]
     cells = listed_cells(pathlib.Path(netlist).read_text())
     lines = (ROOT / "benches" / deck).read_text().splitlines()
@@ -68,13 +73,13 @@ def compose(deck, env, params):
     return "\n".join([lines[0], header, f".include {netlist}"] + body) + "\n"
 
 
-def simulate(deck, env, name, params=None):
+def simulate(deck, env, name, params=None, mismatch=False):
     folder = pathlib.Path(env["SIGNOFF_DIR"]) / name
     folder.mkdir(parents=True, exist_ok=True)
     kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
     init = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {kit / model}.osdi" for model in OSDI]
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
-    (folder / "run.sp").write_text(compose(deck, env, params or {}))
+    (folder / "run.sp").write_text(compose(deck, env, params or {}, mismatch))
     with open(folder / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0:
@@ -161,7 +166,12 @@ def detector(env):
 
 
 def comparator(env, common_mode):
-    folder = simulate("comparator_offset.sp", env, "comparator", {"vcm": f"{common_mode:.4f}"})
+    """Offset of one fixed-seed mismatch sample, as the comparator_offset bench reads it.
+
+    Without mismatch the comparator is symmetric and its offset is zero, and at the slow corner its
+    bisection cannot decide at a zero input, so the kit's mismatch models take the header's seed.
+    """
+    folder = simulate("comparator_offset.sp", env, "comparator", {"vcm": f"{common_mode:.4f}"}, mismatch=True)
     found = re.findall(r"^offset_mv\s*=\s*(\S+)", (folder / "run.log").read_text(), flags=re.MULTILINE)
     if len(found) != 1:
         raise ModelBenchError(f"the comparator run printed {len(found)} offsets, one expected")

@@ -65,11 +65,11 @@ def staircase(spec, corner):
     return codes, powers
 
 
-def power_vs_code(spec, target):
+def power_vs_code(spec, target, model_spec):
     figure, axes = plt.subplots(figsize=(6.4, 4.2))
     for corner in CORNERS:
         carrier = figures(spec, "carrier", corner)
-        model = figures(spec, "model", corner)
+        model = figures(model_spec, "model", corner)
         codes, powers = staircase(spec, corner)
         codes = [1] + codes + [15]
         powers = [need(carrier, "pout1_dbm", "carrier")] + powers + [need(carrier, "pout_dbm", "carrier")]
@@ -117,11 +117,11 @@ def pulse(spec, target):
 
 
 # SUPPLY POWER AGAINST DATA RATE
-def supply_vs_rate(spec, target):
+def supply_vs_rate(spec, target, model_spec):
     figure, axes = plt.subplots(figsize=(6.4, 4.2))
     rates = np.array(RATES_KBPS) / 1e3
     for corner in CORNERS:
-        model = figures(spec, "model", corner)
+        model = figures(model_spec, "model", corner)
         random = [need(model, f"psup_{rate}k_uw", "model") for rate in RATES_KBPS]
         axes.plot(rates, random, "o-", color=COLOURS[corner], label=f"{corner}, model, random data, -4 dBm")
         ends = [need(model, "psup15_3000k_uw", "model"), need(model, "psup15_300k_uw", "model")]
@@ -143,18 +143,19 @@ def supply_vs_rate(spec, target):
     plt.close(figure)
 
 
-def main(spec, folder):
+def main(spec, folder, model_spec=None):
+    model_spec = model_spec or spec
     os.makedirs(folder, exist_ok=True)
-    power_vs_code(spec, os.path.join(folder, "power_vs_code.png"))
+    power_vs_code(spec, os.path.join(folder, "power_vs_code.png"), model_spec)
     pulse(spec, os.path.join(folder, "pulse.png"))
-    supply_vs_rate(spec, os.path.join(folder, "supply_vs_rate.png"))
+    supply_vs_rate(spec, os.path.join(folder, "supply_vs_rate.png"), model_spec)
     plot_channel.plot(os.path.join(spec, "channel", "tt"), os.path.join(folder, "calibration.png"))
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: python3 -m harko.plot_datasheet SIGNOFF_SPEC_FOLDER OUTPUT_FOLDER")
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: python3 -m harko.plot_datasheet SIGNOFF_SPEC_FOLDER OUTPUT_FOLDER [MODEL_SPEC_FOLDER]")
     try:
-        main(sys.argv[1], sys.argv[2])
+        main(*sys.argv[1:])
     except Exception as error:
         sys.exit(f"plot_datasheet: {type(error).__name__}: {error}")

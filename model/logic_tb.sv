@@ -243,7 +243,7 @@ module logic_tb;
                   $sformatf("pulse %0.3f ns wide, not one reference period", $realtime - t_pulse_rise));
     end
 
-    // gated clock edges, counted while idle
+    // gated clock edges, counted while idle and in RUN
     int gated_edges = 0;
 
     always @(posedge model.calibration.gclk) gated_edges++;
@@ -297,10 +297,11 @@ module logic_tb;
     task automatic energy_window(input int count);
         real     e_start, expected_j;
         realtime t_start;
-        int      ones;
+        int      ones, run_edges;
         @(posedge bit_clk);
         t_start = $realtime;
         e_start = model.energy_now();
+        run_edges = gated_edges;
         ones = 0;
         repeat (count) begin
             #(T_REF / 2.0);
@@ -310,6 +311,7 @@ module logic_tb;
         expected_j = ones * pulse_energy_pj(code) * 1e-12 + idle_uw * 1e-6 * ($realtime - t_start) * 1e-9;
         check(close(model.energy_now() - e_start, expected_j, 1e-5 * expected_j),
               $sformatf("code %0d: %g J over %0d slots, expected %g J", code, model.energy_now() - e_start, count, expected_j));
+        check(gated_edges == run_edges, $sformatf("%0d gated clock edges in RUN", gated_edges - run_edges));
     endtask
 
     logic [3:0] calibrated_code;
