@@ -453,3 +453,18 @@ Code step at slow has no bracket
   weak extracted driver at slow as for the pout_code15 row (code 15 reads -4.48 dBm here against
   the row's -1 dBm). The fix is in the driver, which is being redrawn, and the bench needs no
   change once code 15 rises above -4 dBm.
+
+Sign-off of commit c29ec57
+--------------------------
+
+The model, logic and flow benches and the two planted faults of the models configuration ran for
+the first time in the ``.ci/run`` of c29ec57 (table in the README). The model bench takes about
+four minutes a corner here: its chain deck (wake-up, three continuous-wave codes and two pulses
+with the drawn cells extracted) about half of it, the idle deck of the divider and the synthesised
+logic about a quarter, and the pulse at the calibrated code, the detector and the comparator the
+rest. Its planted fault reruns the bench at the three corners, because the rate_scaling row
+holds every corner. The standby bench went from 271 to 506 s with the 87 cells of the
+synthesised harko_cal in place of the 16 stand-in cells. With these the sign-off needs about
+237 CPU-minutes, so the models configuration alone keeps eight cores busy for about 28 minutes,
+and the 30-minute aim of the whole ``.ci/run`` cannot be met without cutting the transistor
+benches themselves (pending ``ci_time``).

@@ -245,10 +245,9 @@ Review of the first cut
    * - L14
      - The clock-gated logic's leakage was not in the standby figure, and nothing said so.
      - low
-     - The standby bench stands in for the synchroniser, the gate's latch and the 13 gated
-       flip-flops with kit cells. The combinational gates are left out until the synthesised
-       netlist exists, as the bench says.
-     - row ``standby_current``; the gates stay open with the flow (pending ``flow``)
+     - The standby bench simulates the whole synthesised netlist of harko_cal (``make logic``)
+       on its own supply: 0.88 of the 1.29 uA at fast in the ``.ci/run`` of c29ec57.
+     - row ``standby_current``
    * - A1
      - A replica at 6 times the detector's density matched the trip at one temperature only, so at
        85 C it moved 0.2 to 0.6 dB and quantisation took a whole step.

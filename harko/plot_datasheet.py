@@ -9,6 +9,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import matplotlib.ticker  # noqa: E402
 import numpy as np  # noqa: E402
 
 from harko import measure, plot_channel  # noqa: E402
@@ -134,6 +135,7 @@ def supply_vs_rate(spec, target, model_spec):
     axes.set_yscale("log")
     axes.set_xticks(rates)
     axes.set_xticklabels([f"{rate:g}" for rate in rates])
+    axes.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     axes.set_xlabel("data rate (Mb/s)")
     axes.set_ylabel("average supply power (uW)")
     axes.grid(alpha=0.3, which="both")

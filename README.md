@@ -5,7 +5,7 @@ IHP SG13G2. It gives -1 dBm or more at full code into a 50 ohm antenna port, its
 rate because every '1' is one fixed-energy pulse of one reference period, and it sets its own output
 power by a successive-approximation search at each wake-up. Every analog block is a hand-written SPICE
 subcircuit of kit devices, and the calibration logic is synthesisable SystemVerilog that runs inside
-ngspice through d_cosim.
+ngspice through d_cosim. The datasheet is `doc/datasheet.rst`.
 
 ```
  rf_in --Cc--[pa_driver]--drv--> 15 LV switch gates -------------+
@@ -42,8 +42,10 @@ The quiet bench stayed stable with 10 ohm between them and with the two bonds co
 
 ## Results
 
-Figures from `signoff run signoff/harko.toml` in `.ci/run` on a clean clone of commit 08a3acd, with
-an empty HOME. The driver and the stage are drawn and simulated from the project's own
+Figures from `signoff run signoff/harko.toml` in `.ci/run` on a clean clone of commit c29ec57, with
+an empty HOME, except the model's rows, which are from `signoff sim signoff/harko.toml model --corner
+tt,slow,fast` on the tree of commit dd55bd7 (the model bench of c29ec57 stopped at slow on the
+comparator's offset, and dd55bd7 reads it from a fixed-seed mismatch sample). The driver and the stage are drawn and simulated from the project's own
 capacitance extraction (`layout/extract.tcl`, parallel fingers merged) in every bench that holds
 them, with the array's drain and ground paths carried as 0.11 and 0.1 ohm. Every other block is
 schematic with junction areas and estimated wire loads. The typical value is at tt, the worst is
@@ -80,21 +82,32 @@ over the corners that the row names (tt, slow and fast unless said).
 | comparator_hold | decisions lost before the logic reads them | 0 | 0 | 0 | schematic, met |
 | divider_ratios, divider_ratios_fast_low | wrong period, width or first pulse over the four ratios | 0 | 0 | 0, also at fast with 1.08 V | schematic, met |
 | envelope_rise (stretch) | envelope 10-90 % rise | at most 10 ns | 5.0 ns | 6.6 ns (slow) | extracted, met |
-| standby_current (stretch) | supply current with enable low, fast, 85 C | at most 2 uA | | 1.08 uA (fast) | schematic, met |
-| rate_scaling, model_agreement | from the model | | | | pending: no model |
-| logic_bench, logic_unknowns, flow_violations, flow_slack | the logic's bench and its flow | | | | pending: not built |
+| standby_current (stretch) | supply current with enable low, fast, 85 C | at most 2 uA | | 1.29 uA (fast) | schematic core, synthesised harko_cal, met |
+| rate_scaling | supply power at 0.3 Mb/s over 3 Mb/s, 1010, code 15 | at most 13 % | 10.88 % | 10.98 % (slow) | model, met |
+| model_agreement | the model's code-15 power less the extracted transistors' | -0.5 to 0.5 dB | +0.21 dB | -0.29 dB (slow) | model, met |
+| logic_bench, logic_unknowns | failed checks of the logic bench around the model, unknown outputs after reset | 0, 0 | 0 of 3612, 0 of 250 samples | | RTL, met |
+| flow_violations, flow_slack | routing DRC, DRC and antennas of routed harko_cal, worst setup or hold slack at slow and fast with 5 % derate | 0, at least 0 ns | 0, 0.116 ns (hold at fast) | | stock OpenROAD flow, met |
 
 signoff prints "met on the schematic" for the rows of this configuration of kind models; the
 drawn cells in those benches are the extracted netlists, as its notes on the other cells show.
 The mismatch rows are a new draw: each merged instance takes one mismatch draw for its fingers
 together (`doc/layout.rst`).
 
+The flow's 13 whole-die density and fill errors are printed apart and are not in the violations
+count (pending `flow_density`). The models configuration's two planted faults were run in the same
+`.ci/run`: the logic fault (bit 1 of the search on the wrong comparator sense) was caught by
+logic_bench with 46 failures. The casc_bias fault (its run gate on en) could not be judged there,
+because rate_scaling had no slow figure without it; on dd55bd7 it is judged in the next `.ci/run`.
+
 The drawn cells' own configurations signed off with SIGNOFF PASS in the same `.ci/run`: DRC clean,
 LVS matched, both planted faults caught (the layout fault, and the casc_bias fault on code-15
 power of the drawn stage), driver_startup of the drawn driver and code-15 power of the drawn stage
 met. Areas: pa_driver 2729.5 um2, pa_stage 9687.7 um2 (`doc/layout.rst`).
 
-Other figures of the same run: 1012 pJ a pulse and 14.5 uW idle at tt (pulse bench, 10.9 to 16.9 uW
+Other figures of the same runs: the model takes 984, 652 and 1208 pJ a code-15 pulse and 14.5, 10.8 and
+18.0 uW of idle power at tt, slow and fast, the divider and the synthesised logic in RUN being 0.9,
+0.6 and 2.1 uW of it, and calibrates to -9.9, -7.5 and -4.3 dBm at tt for targets of -10, -7 and
+-4 dBm (`doc/datasheet.rst`). The pulse bench gives 1012 pJ a pulse and 14.5 uW idle at tt (pulse bench, 10.9 to 16.9 uW
 over the corners), 0.61 mW of driver power while on at tt (carrier bench), casc_bias at 301 to
 319 uA while the stage is on and 9.1 to 10.5 uA between pulses (vcasc bench). The channel kept
 code 6 at tt and fast and 9 at slow. Every row still open is listed in `signoff/pending`, which
@@ -104,17 +117,19 @@ The crossings of process, supply, temperature and passives that the three corner
 in `doc/crossings.rst`, run on earlier commits (named there): code-15 power at ss, 1.08 V, 85 C
 (-1.59 dBm) misses there and is pending, and the detector bench gives no figure at that corner.
 
-![Output power against code](doc/power_vs_code.png)
+![Output power against code](doc/datasheet/power_vs_code.png)
 
-Output power against code (`doc/power_vs_code.png`) is from `make code-sweep` on a clean clone of
-commit d605542, with the drawn driver and stage extracted by the sign-off, before the stage's
-ground and drain moved to the top metals: code 15 gives -0.2, 2.4 and 2.4 dBm at slow, tt and fast,
-and -4 dBm falls between codes 6 and 7 at tt and fast and between 8 and 9 at slow.
+Output power against code (`doc/datasheet/power_vs_code.png`) is drawn by
+`python3 -m harko.plot_datasheet` from the carrier and detector runs of the `.ci/run` of c29ec57,
+with the model's fit from the model runs of dd55bd7. The older sweep of every code,
+`doc/power_vs_code.png`, is from `make code-sweep` on a clean clone of commit d605542, before the
+stage's ground and drain moved to the top metals.
 
 ![Channel at tt](doc/channel_tt.png)
 
 The channel plot (`doc/channel_tt.png`) is the channel run at tt of the `.ci/run` of commit
-08a3acd, drawn by `python -m harko.plot_channel build/signoff/harko/spec/channel/tt
+08a3acd (the same circuits; the datasheet's `doc/datasheet/calibration.png` is the same plot from
+c29ec57), drawn by `python -m harko.plot_channel build/signoff/harko/spec/channel/tt
 doc/channel_tt.png` (`make channel` runs the bench and draws it). Each data pulse starts above its
 settled level: the mean over the pulse is 0.23 dB over the calibration's continuous wave at tt and
 0.48 dB at fast (pending row `pulse_vs_cw`).
@@ -130,7 +145,8 @@ samples that its rows name, and holds each figure to the specification's locked 
 ## Running it
 
 The design machine must have ngspice 45, Icarus Verilog 13, the IHP SG13G2 kit under `$PDK_ROOT`,
-`signoff`, GNU make and Python 3.11. Two commands do all set-up on a fresh machine (they make a virtual
+`signoff`, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (platform ihp-sg13g2),
+GNU make and Python 3.11. Two commands do all set-up on a fresh machine (they make a virtual
 environment in `build/venv` with the packages of `requirements.txt`):
 
 | Command | What it does |
@@ -138,6 +154,8 @@ environment in `build/venv` with the packages of `requirements.txt`):
 | `make channel` | The main job: the whole channel at the typical corner (wake-up, calibration to -4 dBm, 1010 at 3 Mb/s), then `doc/channel_tt.png` with the envelope, the code steps and the comparator's decisions |
 | `make test` | The tests: the measurement scripts against signals with known answers and truncated or garbled raw files, the one-line mutations of `tests/mutations/` (each must fail a test), and the calibration logic's self-checking Icarus bench |
 | `make layout` | The drawn driver and stage from their Magic scripts into `build/layout/`, then their capacitance extraction with parallel fingers merged (`layout/extract.tcl`), which every configuration simulates; `make layout-plots` draws the two pictures in `doc/` |
+| `make logic` | harko_cal synthesised with sg13g2_stdcell into `build/logic/`, as Verilog and as the SPICE netlist that the standby bench and the model simulate (part of `make all`) |
+| `python3 -m harko.logic` | The logic bench around the model and the reset test, in Icarus (about a second) |
 | `make code-sweep` | Output power against code at the three corners (`doc/power_vs_code.png`), outside CI |
 | `make crossings` | Each block's shortest bench at the five crossing corners of `signoff/crossings/harko.toml`, outside CI |
 
@@ -151,49 +169,56 @@ configuration on every core, with the two drawn cells' configurations beside it 
 | `cells/` | one block a file: `tspc_dff`, `rz_divider`, `pa_driver`, `pa_unit`, `pa_stage`, `casc_bias`, `pa_match`, `pa_inductor`, `cal_bias`, `peak_detector`, `replica`, `strongarm`, `harko_analog` (the core without its divider) and `harko_core` |
 | `layout/` | the Magic Tcl scripts of the drawn driver and stage, and the KLayout scripts for the resistor layers and the plots |
 | `rtl/` | `harko_cal.sv`, the calibration logic |
+| `model/` | the real-number model around harko_cal, its top for the model bench, the logic bench and the reset test |
+| `flow/` | the OpenROAD flow's configuration and constraints of harko_cal, and its synthesis to SPICE |
 | `benches/` | ngspice decks, one a bench, the d_cosim wrapper of the logic and the bench's data source |
-| `harko/` | the measurements (raw-file reader, carrier power, efficiency, envelope edges, energy, supply power) and the post scripts of the benches |
+| `harko/` | the measurements (raw-file reader, carrier power, efficiency, envelope edges, energy, supply power), the post scripts of the benches, and the model, logic and flow command benches |
 | `signoff/` | the configuration, the locked rows and the pending list |
 | `tests/` | pytest tests, the logic's Icarus bench, self-made inputs in `tests/cases/` |
-| `doc/` | the design review, design failures, the cascode bias, calibration and layout notes, and bench times |
+| `doc/` | the datasheet, the design review, design failures, the cascode bias, calibration and layout notes, and bench times |
 
 ## Bench times
 
-From `.ci/run` on a clean clone of commit 4ba0890 on the design machine, 8 cores, with an empty
-HOME and nothing else running: the models configuration on all eight cores and the drawn cells'
-configurations beside it on two jobs each, every run on one thread (printed by
-`python3 -m harko.bench_times`). It exited 0. The whole `.ci/run` took 26.1 minutes and the
-sign-off 1534 s, within CI's aim of 30 minutes. The runs add up to 195.4 CPU-minutes (the drawn
-cells' planted faults, 38 s, are not in the table), within the budget of 200. The longest run, the
-channel at one corner, took 1253 s, over the budget's 20 minutes a run (pending `ci_time`). The
-`.ci/run` of 08a3acd, the same circuits, took 24.5 minutes, 182.8 CPU-minutes and 1154 s for its
-longest run.
+From `.ci/run` on a clean clone of commit c29ec57 on the design machine, 8 cores, with an empty
+HOME: the models configuration on all eight cores and the drawn cells' configurations beside it on
+two jobs each, every ngspice run on one thread (printed by `python3 -m harko.bench_times`, whose
+table of c29ec57 left the command benches out; the table below is the same script of dd55bd7 read
+on that run's folder). It exited 1, because the model bench stopped at slow and so its rows and the
+casc_bias fault had no figure. The whole `.ci/run` took 33.8 minutes and the sign-off 1989 s, over
+CI's aim of 30 minutes. The models configuration's runs add up to 222.8 CPU-minutes, its planted
+faults to 8.9 more and the drawn cells' runs to 3.1, 234.8 in all and about 237 with the flow's
+second core, over the budget of 200 (pending `ci_time`). The model's run at slow stopped after 106 s, where the
+other two took 236 s and about 230 s is expected.
 
 | Bench | Runs | Simulated time | Wall time a run (s) | All runs (CPU-min) |
 |---|---|---|---|---|
-| average | 1 | 2400 ns | 354 | 5.9 |
-| calib | 63 | set in the run, and 40 ns | 42 to 85 | 57.4 |
-| carrier | 3 | 300 ns | 137 to 165 | 7.3 |
-| channel | 3 | 2900 ns | 849 to 1253 | 49.9 |
-| code_step | 3 | 50 ns | 25 to 63 | 2.5 |
-| comparator | 3 | 2090 ns | 32 to 35 | 1.7 |
-| comparator_offset | 200 | 10 ns | 3 | 10.2 |
-| detector | 3 | 2415 ns | 223 to 246 | 11.9 |
-| divider | 4 | 3900 ns | 117 to 224 | 10.3 |
-| pulse | 3 | 1750 ns | 218 to 327 | 12.8 |
-| quiet | 4 | 200 ns | 41 to 46 | 2.9 |
-| standby | 1 | 1200 ns | 271 | 4.5 |
-| vcasc | 3 | 1800 ns | 207 to 216 | 10.6 |
-| vcasc_start | 3 | 200 ns | 22 to 24 | 1.2 |
-| wakeup | 3 | 200 ns | 51 to 59 | 2.7 |
-| pa_stage: carrier | 3 | 51 ns | 13 to 21 | 0.9 |
-| pa_driver: wakeup | 3 | 200 ns | 48 to 60 | 2.6 |
-| all | 306 | | | 195.4 |
+| average | 1 | 2400 ns | 401 | 6.7 |
+| calib | 63 | set in the run, and 40 ns | 41 to 95 | 60.3 |
+| carrier | 3 | 300 ns | 139 to 150 | 7.2 |
+| channel | 3 | 2900 ns | 956 to 1408 | 56.1 |
+| code_step | 3 | 50 ns | 29 to 71 | 2.8 |
+| comparator | 3 | 2090 ns | 36 to 42 | 2.0 |
+| comparator_offset | 200 | 10 ns | 3 | 10.0 |
+| detector | 3 | 2415 ns | 230 to 268 | 12.7 |
+| divider | 4 | 3900 ns | 152 to 254 | 11.9 |
+| flow | 1 | command, 2 cores | 120 | 2.0 |
+| logic | 1 | command | under 1 | 0.0 |
+| model | 3 | command | 106 to 236 | 9.2 |
+| pulse | 3 | 1750 ns | 251 to 373 | 14.6 |
+| quiet | 4 | 200 ns | 45 to 49 | 3.1 |
+| standby | 1 | 1200 ns | 506 | 8.4 |
+| vcasc | 3 | 1800 ns | 223 to 236 | 11.6 |
+| vcasc_start | 3 | 200 ns | 24 to 25 | 1.2 |
+| wakeup | 3 | 200 ns | 59 to 62 | 3.0 |
+| fault casc_run_on_en: model | 3 | command | 107 to 213 | 8.9 |
+| fault comp_sense_bit1: logic | 1 | command | under 1 | 0.0 |
+| pa_stage: carrier | 3 | 51 ns | | 0.8 |
+| pa_driver: wakeup | 3 | 200 ns | | 2.3 |
+| all | 310 | | | 234.8 |
 
-The sign-off of commit d605542 took 409 CPU-minutes with the sign-off's own extraction, one device a
-finger. The merged extraction took a channel run at tt from 1331 s to 412 s (`doc/failures.rst`).
-The calib bench's 63 runs are 20 samples at each of three corners and the three runs of the
-rewake case. Every figure of the results above is the same in both runs.
+Against the `.ci/run` of 4ba0890 (195.4 CPU-minutes), the model bench, its planted fault and the
+flow add about 22 CPU-minutes, and the standby bench, which now simulates the synthesised logic,
+about 4. The transistor benches whose circuits did not change took 5 to 12 % longer in this run.
 
 ## Packages
 
