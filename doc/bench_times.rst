@@ -468,3 +468,8 @@ synthesised harko_cal in place of the 16 stand-in cells. With these the sign-off
 237 CPU-minutes, so the models configuration alone keeps eight cores busy for about 28 minutes,
 and the 30-minute aim of the whole ``.ci/run`` cannot be met without cutting the transistor
 benches themselves (pending ``ci_time``).
+
+The ``.ci/run`` of f808a4c, with the same circuits and the model bench complete at every corner,
+took 45.6 minutes and about 299 CPU-minutes (README), each transistor bench 15 to 25 % longer than
+in the run of c29ec57 on the same machine. The spread between the two runs is as large as all that
+this round added, so the budget must be read from more than one run.

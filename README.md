@@ -97,7 +97,9 @@ The flow's 13 whole-die density and fill errors are printed apart and are not in
 count (pending `flow_density`). The models configuration's two planted faults were run in the same
 `.ci/run`: the logic fault (bit 1 of the search on the wrong comparator sense) was caught by
 logic_bench with 46 failures. The casc_bias fault (its run gate on en) could not be judged there,
-because rate_scaling had no slow figure without it; on dd55bd7 it is judged in the next `.ci/run`.
+because rate_scaling had no slow figure without it. In the `.ci/run` of f808a4c (the model rows as
+above, every figure of the transistor benches the same) it was caught by rate_scaling at 27.6 to
+34.8 %, and that run's last line for the models configuration was SIGNOFF OPEN.
 
 The drawn cells' own configurations signed off with SIGNOFF PASS in the same `.ci/run`: DRC clean,
 LVS matched, both planted faults caught (the layout fault, and the casc_bias fault on code-15
@@ -215,6 +217,12 @@ other two took 236 s and about 230 s is expected.
 | pa_stage: carrier | 3 | 51 ns | | 0.8 |
 | pa_driver: wakeup | 3 | 200 ns | | 2.3 |
 | all | 310 | | | 234.8 |
+
+The `.ci/run` of f808a4c, the same circuits with the model bench complete at slow, exited 0 and took
+45.6 minutes, with a sign-off of 2688 s and 276.1 CPU-minutes in the models configuration's table,
+16.5 in its planted faults and 4.5 in the drawn cells'. Each transistor bench took 15 to 25 % longer
+there than in the run of c29ec57, on the same machine with nothing else running, and the model
+bench 233 to 564 s a run.
 
 Against the `.ci/run` of 4ba0890 (195.4 CPU-minutes), the model bench, its planted fault and the
 flow add about 22 CPU-minutes, and the standby bench, which now simulates the synthesised logic,
