@@ -387,3 +387,26 @@ A planted fault that the model did not catch
   of idle power, and the larger reference also raises the pulse energy, which pulls the ratio down.
 - Fix: the planted fault is the run gate of casc_bias on en instead of on the pulses
   (``tests/faults/casc_run_on_en.patch``). The chain on that copy drew 384 uW between pulses at tt.
+
+The model's comparator could not decide at slow
+-----------------------------------------------
+
+- Seen in the ``.ci/run`` of c29ec57: the model bench stopped at slow with "undecided at step 0"
+  in its comparator run (oa - ob = 3 mV at 9 ns), so rate_scaling and model_agreement had no slow
+  figure and the casc_bias fault could not be judged.
+- Cause: the run used the comparator_offset deck at the nominal corner, where the comparator has
+  no mismatch and its first trial input is exactly zero. At the slow corner's common mode
+  (0.229 V) a balanced StrongARM is still undecided 9 ns after the strobe.
+- Fix: the model bench reads the offset of one fixed-seed mismatch sample (the kit's mismatch
+  models with the header's seed), as the comparator_offset bench defines it: 0.79, 1.02 and
+  0.43 mV at tt, slow and fast (``signoff sim`` of the model bench on dd55bd7).
+
+The mutation tests would have passed every mutation
+---------------------------------------------------
+
+- Seen on a copy while the logic and model tests were added: ``tests/test_mutations.py`` copies
+  only ``harko/`` and ``tests/``, and the new ``tests/test_logic.py`` errored there for want of
+  ``rtl/`` and ``model/``. pytest then exited 1 for every mutation, which counts as caught.
+- Cause: a collection error in an unrelated test looks the same as a failed test to the check.
+- Fix: the mutated runs leave out the logic and model tests, as they already left out the RTL
+  bench.
