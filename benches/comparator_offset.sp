@@ -33,7 +33,9 @@ Cwire_out out vss 10f
 
 * SEARCH
 * Each step is one evaluation from the reset operating point, read from the regenerating
-* nodes 9 ns after the strobe so that a slow decision near the trip still has a sign.
+* nodes 9 ns after the strobe. A step still undecided there is run again and read 40 ns after
+* the strobe, well before the logic reads comp_out half a period later, because at slow and
+* 0.23 V an input within 0.2 mV of the trip takes longer than 9 ns to regenerate.
 * oa below ob means that inp won, as comp_out high does. The search spans +-24 mV in
 * steps that end at 0.023 mV.
 .control
@@ -56,6 +58,19 @@ while step < 11
     quit 1
   end
   let split = level_a - level_b
+  if abs(split) < 0.05
+    reset
+    tran 20p 41n 0 20p
+    let level_a = -1
+    let level_b = -1
+    meas tran level_a find v(xdut.oa) at=41n
+    meas tran level_b find v(xdut.ob) at=41n
+    if level_a < -0.5 | level_b < -0.5
+      echo missing measure at the late read of step $&step
+      quit 1
+    end
+    let split = level_a - level_b
+  end
   if abs(split) < 0.05
     echo undecided at step $&step: oa - ob = $&split V
     quit 1

@@ -8,14 +8,14 @@ Xclk_n clkb clk vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=
 * The tail is a weak switch on purpose. It starves the input pair into moderate inversion,
 * where its gain during integration is high enough to push the latch offset below the pair's own.
 Xtail tail clkb vdd vdd sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u    $ about 40 uA at typical
-Xin_p xa inp tail vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  $ 8 um2, 1.1 mV pair sigma, and the kick grows with the area
-Xin_n xb inn tail vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  $ 8 um2, 1.1 mV pair sigma, and the kick grows with the area
+Xin_p xa inp tail vdd sg13_lv_pmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u  $ 16 um2, 0.8 mV pair sigma. At 8 um2 the offset sigma at fast and 0.38 V was 2.4 mV
+Xin_n xb inn tail vdd sg13_lv_pmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u  $ 16 um2, 0.8 mV pair sigma. At 8 um2 the offset sigma at fast and 0.38 V was 2.4 mV
 
 * REGENERATION
 Xlatch_pa oa ob xa vdd sg13_lv_pmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ 1.2 um2, the largest share of the offset after the pair
 Xlatch_pb ob oa xb vdd sg13_lv_pmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ 1.2 um2, the largest share of the offset after the pair
-Xlatch_na oa ob vss vss sg13_lv_nmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ 0.3 mV at the input
-Xlatch_nb ob oa vss vss sg13_lv_nmos w=1u l=0.2u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ 0.3 mV at the input
+Xlatch_na oa ob vss vss sg13_lv_nmos w=2u l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ twice the first cut's width, so that the 16 um2 pair still regenerates near the trip at slow
+Xlatch_nb ob oa vss vss sg13_lv_nmos w=2u l=0.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ twice the first cut's width, so that the 16 um2 pair still regenerates near the trip at slow
 
 * RESET TO VSS
 Xreset_xa xa clkb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ clears in well under 1 ns

@@ -473,3 +473,71 @@ The ``.ci/run`` of f808a4c, with the same circuits and the model bench complete 
 took 45.6 minutes and about 299 CPU-minutes (README), each transistor bench 15 to 25 % longer than
 in the run of c29ec57 on the same machine. The spread between the two runs is as large as all that
 this round added, so the budget must be read from more than one run.
+
+Solver and truncation tolerance
+-------------------------------
+
+Two simulator settings were tried against the CPU budget, each at tt on the working tree of commit
+062b254, with ``signoff sim`` and then its run folders rerun with ``ngspice -b run.sp``. Neither
+was kept.
+
+- KLU in place of the default sparse solver (``klu`` added to the options of a scratch copy of the
+  configuration): the vcasc_start run took 25.3 s against 26.6 s and the carrier run 130.7 s
+  against 135.8 s, with every figure the same. The channel run was slower than with the default
+  solver and was stopped after 17 minutes. Almost all of a step's time is the PSP models' load,
+  not the matrix (a calib transient of 90 ns spent 12.2 s of 13.6 s in the load).
+- The truncation tolerance of the decks with d_cosim (channel, pulse, average, standby). ngspice
+  lowers trtol from 7 to 1 for the whole circuit when it holds an XSPICE device, and ``set
+  xtrtol`` overrides that. While the stage runs the channel's step is then set by the truncation
+  error, 22 ps at trtol 1, about 37 ps at 3 and 65 ps at 7, so the channel run took 989 s, about
+  800 s (heavier load) and 429 s. The figures moved more than the rows allow:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Figure at tt
+       - trtol 1, 100 ps limit (deck)
+       - trtol 1, 20 ps limit
+       - trtol 3
+       - trtol 7
+     * - channel pcal_dbm
+       - -4.084
+       -
+       - -4.004
+       - -4.131
+     * - channel pulse_vs_cw_db
+       - 0.227
+       -
+       - 0.221
+       - 0.203
+     * - channel t_first_ns
+       - 1686.6
+       -
+       - 1685.6
+       - 1685.6
+     * - pulse t_settle_ns
+       - 13.72
+       - 15.89
+       - 6.10
+       -
+     * - pulse pulse_dbm
+       - 2.380
+       - 2.342
+       - 2.440
+       -
+     * - pulse energy_pj
+       - 1012.0
+       - 1012.1
+       - 1008.2
+       -
+     * - average psup_mw
+       - 1.486
+       -
+       - 1.537
+       -
+
+  At trtol 3 the pulse's settling time halves and its power rises 0.1 dB against the run with a
+  five times smaller step, so the larger steps miss the pulse-start transient that the
+  pulse_vs_cw and bypass_first_pulse rows read. The decks keep trtol 1. The 20 ps run also shows
+  that the deck's own 100 ps limit leaves the settling time 2.2 ns and the pulse power 0.04 dB
+  from the finer run, well inside their rows.

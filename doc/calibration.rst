@@ -132,17 +132,57 @@ trade this error for the spread of its own RC over the corners, so none was adde
 Comparator
 ----------
 
-The StrongARM has a PMOS input pair of 16u/0.5u (8 um2) because the follower outputs sit at 0.23 to
-0.38 V over the corners. A pair of twice the area, with cross-coupled PMOS of 4u/0.3u, gave 1.19 mV
-of offset sigma against 1.60 mV for the first cut (30 samples with the same seeds, 0.33 V), but it
-doubled the kick, and the detector's ripple reading at tt rose from 1.26 to 2.06 mV, over its 2 mV
-limit. The 4u/0.3u cross-coupled PMOS stayed with the 16u pair, where they changed nothing
-measurable (1.78 against 1.79 mV, 40 samples with the same seeds, 0.30 V).
+The StrongARM has a PMOS input pair of 32u/0.5u (16 um2) because the follower outputs sit at 0.23 to
+0.38 V over the corners, with cross-coupled PMOS of 4u/0.3u and cross-coupled NMOS of 2u/0.2u. The
+pair was 16u/0.5u (8 um2) with 1u NMOS until the offset was run at the common mode of the trip at
+each corner. The ``comparator_offset`` row holds tt at 0.30 V, and the rows comparator_offset_slow
+and comparator_offset_fast hold slow at 0.23 V and fast at 0.38 V, where the detector bench puts
+the trip. With the 8 um2 pair fast gave 2.36 mV, over the 2 mV limit:
 
-The ``comparator_offset`` bench holds the comparator alone at the common mode of the trip at tt
-(0.30 V), behind the 6 kohm and 0.5 pF of the ripple filters. Each mismatch sample finds its offset
-by an 11-step successive approximation over +-24 mV, each step one evaluation from the reset
-operating point, read from the latch nodes 9 ns after the strobe. A sample takes about 2.7 s.
+.. list-table:: Offset sigma, 50 samples at slow and fast, 200 at tt
+   :header-rows: 1
+
+   * - Comparator
+     - slow, 0.23 V
+     - tt, 0.30 V
+     - fast, 0.38 V
+   * - 8 um2 pair, 1u NMOS
+     - 1.75 mV
+     - 1.61 mV
+     - 2.36 mV
+   * - 16 um2 pair (32u/0.5u), 1u NMOS
+     - no figure
+     - not run
+     - 1.66 mV
+   * - 16 um2 pair (16u/1u), 1u NMOS
+     - no figure
+     - not run
+     - 2.18 mV
+   * - 16 um2 pair (32u/0.5u), 2u NMOS (kept)
+     - 1.25 mV
+     - 1.12 mV
+     - 1.59 mV
+
+Each figure is ``signoff sim signoff/harko.toml comparator_offset --corner C --at vcm=V --samples
+50`` (tt: the row's own 200 samples) on the working tree of that variant. The wider pair alone left
+18 of the 50 slow samples undecided 9 ns after the strobe, all within 0.2 mV of their trip, because
+its drain capacitance on the tail nodes slows the regeneration there. The longer pair kept the
+capacitance but lost gain, so the latch's share of the offset grew. The wider cross-coupled NMOS
+brought the undecided slow samples to 4, and the offset bench now runs a step that is still
+undecided at 9 ns again and reads it 40 ns after the strobe, which the logic's read half a period
+later allows. Decision times at 1 mV are 6.50, 4.42 and 3.37 ns at slow, tt and fast (5.19, 3.57
+and 2.76 ns before), inside the 10 ns row.
+
+An earlier trial of a pair of twice the area, on the detector of that time, raised the detector's
+ripple reading at tt from 1.26 to 2.06 mV through the larger kick. With the kept comparator the
+detector bench gives 1.63 mV at tt and 1.45 mV at fast (0.74 and 1.55 mV before), inside the 2 mV
+row (``signoff sim signoff/harko.toml detector --corner tt,fast`` on the working tree of this
+change).
+
+The ``comparator_offset`` bench holds the comparator alone behind the 6 kohm and 0.5 pF of the
+ripple filters. Each mismatch sample finds its offset by an 11-step successive approximation over
++-24 mV, each step one evaluation from the reset operating point, read from the latch nodes 9 ns
+after the strobe. A sample takes about 3 s.
 
 .. list-table:: Comparator figures
    :header-rows: 1
@@ -150,15 +190,20 @@ operating point, read from the latch nodes 9 ns after the strobe. A sample takes
    * - Figure
      - Value
      - Run
-   * - Offset sigma, 200 samples, 0.30 V
-     - 1.61 mV (-4.25 to 4.16 mV)
-     - ``signoff sim signoff/harko.toml comparator_offset --samples 200``
+   * - Offset sigma, 200 samples, tt, 0.30 V
+     - 1.12 mV (-2.78 to 2.96 mV)
+     - ``signoff sim signoff/harko.toml comparator_offset --corner tt``
+   * - Offset sigma, 50 samples, slow, 0.23 V and fast, 0.38 V
+     - 1.25 mV and 1.59 mV
+     - ``signoff sim signoff/harko.toml comparator_offset --corner C --at vcm=V --samples 50``
    * - Decision time at 1 mV
-     - 5.19 ns at slow, 3.57 ns at tt, 2.76 ns at fast
+     - 6.50 ns at slow, 4.42 ns at tt, 3.37 ns at fast
      - ``signoff sim signoff/harko.toml comparator --corner tt,slow,fast``
    * - Decisions at 0.5 mV wrong or lost through reset
      - 0 at every corner
      - the same run
+
+All of these ran on the working tree of this change (main after commit 062b254).
 
 The first cut's comparator, run on the same offset bench, gives 1.55 mV at 0.33 V (200 samples),
 and 1.90 and 1.61 mV at 0.25 and 0.50 V (40 samples each). Its earlier figure of 3.3 to 3.5 mV came
@@ -255,9 +300,9 @@ both. The bench prints ``ties``, and a second tie in one sample, which the bench
 fails it. A tie moves the search to one of two adjacent codes, so it costs at most one step of
 quantisation, which the budget already holds.
 
-The margin printed by the bench does not include the comparator's own offset (1.61 mV sigma), so a
+The margin printed by the bench does not include the comparator's own offset (1.12 mV sigma at tt), so a
 tie can come at any margin within a few millivolts. That is why the second preset runs up to
-10 mV, six times the offset sigma. Beyond it a run that has set the latch at the early stop cannot
+10 mV, six times the largest offset sigma (1.59 mV at fast). Beyond it a run that has set the latch at the early stop cannot
 be tipped by its preset.
 
 Failures met

@@ -167,7 +167,9 @@ Every transistor figure below is from ``signoff run signoff/harko.toml`` in ``.c
 clone of commit c29ec57 with an empty HOME. The model's figures are from ``signoff sim
 signoff/harko.toml model --corner tt,slow,fast`` on the tree of commit dd55bd7, whose model bench
 reads the comparator's offset from a fixed-seed mismatch sample (the model bench of c29ec57 could
-not decide that offset at slow). The corners are tt (27 C, 1.2 V), slow (ss, 1.08 V, -40 C,
+not decide that offset at slow). The detector trip and the comparator's figures are from
+``signoff sim signoff/harko.toml comparator comparator_offset detector`` at each corner on the tree
+that widened the comparator's input pair (``calibration.rst``). The corners are tt (27 C, 1.2 V), slow (ss, 1.08 V, -40 C,
 passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs). Min and max are over the three corners
 unless a row names its own. The driver and the stage are simulated from their own capacitance
 extraction in every transistor bench (the extracted view). Every other block is schematic.
@@ -262,23 +264,23 @@ extraction in every transistor bench (the extracted view). Every other block is 
      - extracted
    * - Detector trip at -4 dBm
      - 212.4 to 220
-     - 214.8
-     - 214.8
-     - 218.5
+     - 214.1
+     - 215.9
+     - 217.9
      - mV
      - extracted
-   * - Comparator offset, sigma of 200 samples at tt
+   * - Comparator offset sigma, 200 samples at tt (0.30 V), 50 at slow (0.23 V) and fast (0.38 V)
      - <= 2
-     -
-     - 1.61
-     -
+     - 1.12
+     - 1.12
+     - 1.59
      - mV
      - schematic, mismatch samples
    * - Comparator decision at 1 mV
      - <= 10
-     - 2.76
-     - 3.57
-     - 5.19
+     - 3.37
+     - 4.42
+     - 6.50
      - ns
      - schematic
    * - Energy of one pulse, code 15, after a long gap

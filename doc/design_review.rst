@@ -19,7 +19,7 @@ The corners work and the drawn driver and stage (main at 8f0c8e7) were read agai
 review, by three reviewers: one on the RF path and casc_bias, one on calibration and the sequence,
 and one on whether every figure can fail. They read the netlists, the layout, the benches, the
 measurement code and the raw files of a sign-off rerun on a clean clone, and worked cases by hand.
-D13 also rests on one timing comparison of two extracted netlists. D1, D3, D4, D6, D11 and D12
+D13 also rests on one timing comparison of two extracted netlists. D1, D3, D4, D6 and D12
 stay open and are named so, each with its item in ``signoff/pending``.
 
 .. list-table::
@@ -113,8 +113,10 @@ stay open and are named so, each with its item in ``signoff/pending``.
    * - D11
      - The comparator offset row runs at the typical common mode alone.
      - low
-     - Open.
-     - pending ``comparator_offset_corners``
+     - Run at the trip's common mode at slow (0.23 V) and fast (0.38 V), the 8 um2 pair gave
+       2.36 mV at fast. The pair is now 16 um2 with 2u cross-coupled NMOS, 1.25, 1.12 and 1.59 mV at
+       slow, tt and fast (``calibration.rst``).
+     - rows ``comparator_offset``, ``comparator_offset_slow`` and ``comparator_offset_fast``
    * - D12
      - casc_bias carries no wire loads, and the bypass first pulse runs at tt alone.
      - low
@@ -234,7 +236,7 @@ Review of the first cut
      - The comparator's 3.3 to 3.5 mV offset sigma came from 20 samples of an uncommitted deck.
      - medium
      - The ``comparator_offset`` bench holds the comparator alone, 200 fixed-seed samples. The
-       sigma is 1.61 mV.
+       sigma was 1.61 mV, and is 1.12 mV with the comparator of D11.
      - row ``comparator_offset`` (statistic sigma, at most 2 mV)
    * - L13
      - Mismatch ran at tt and fast only, while slow landed closest to the limit.
@@ -318,7 +320,7 @@ work. A second reading added R1 to R4.
      - At the fast corner the calibration error adds up to 1.6 dB (step, detector over temperature,
        mismatch, ripple).
      - high
-     - Ripple at most 2 mV, comparator sigma at most 2 mV (1.61 mV, L12), followers of at least
+     - Ripple at most 2 mV, comparator sigma at most 2 mV (1.12 mV at tt, D11), followers of at least
        20 um2, budget made at the fast corner.
      - ``calibrated_power`` at every corner, the three mismatch rows
    * - 4

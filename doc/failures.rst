@@ -410,3 +410,17 @@ The mutation tests would have passed every mutation
 - Cause: a collection error in an unrelated test looks the same as a failed test to the check.
 - Fix: the mutated runs leave out the logic and model tests, as they already left out the RTL
   bench.
+
+Comparator offset over its row at fast
+--------------------------------------
+
+- Seen when the comparator_offset bench ran at the trip's common mode of each corner (``signoff
+  sim signoff/harko.toml comparator_offset --corner C --at vcm=V --samples 50`` on commit 062b254):
+  1.75 mV at slow and 0.23 V and 2.36 mV at fast and 0.38 V, against 2 mV. The row had run at tt
+  and 0.30 V alone (1.61 mV).
+- Cause: the 8 um2 input pair set most of the offset, and at fast the pair runs at the least
+  overdrive that the corners give it.
+- Fix: a 16 um2 pair (32u/0.5u) and cross-coupled NMOS of 2u/0.2u, with rows at slow and fast:
+  1.25, 1.12 and 1.59 mV at slow, tt and fast (``calibration.rst``). The wider pair alone left
+  slow samples undecided near their trip 9 ns after the strobe, so the wider NMOS speeds the
+  regeneration and the offset bench reads a step still undecided at 9 ns again at 40 ns.

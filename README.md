@@ -45,7 +45,10 @@ The quiet bench stayed stable with 10 ohm between them and with the two bonds co
 Figures from `signoff run signoff/harko.toml` in `.ci/run` on a clean clone of commit c29ec57, with
 an empty HOME, except the model's rows, which are from `signoff sim signoff/harko.toml model --corner
 tt,slow,fast` on the tree of commit dd55bd7 (the model bench of c29ec57 stopped at slow on the
-comparator's offset, and dd55bd7 reads it from a fixed-seed mismatch sample). The driver and the stage are drawn and simulated from the project's own
+comparator's offset, and dd55bd7 reads it from a fixed-seed mismatch sample). The comparator and detector rows
+are from `signoff sim signoff/harko.toml comparator comparator_offset detector` at each corner on
+the tree that widened the comparator's input pair, whose offset missed at fast before
+(`doc/calibration.rst`). The driver and the stage are drawn and simulated from the project's own
 capacitance extraction (`layout/extract.tcl`, parallel fingers merged) in every bench that holds
 them, with the array's drain and ground paths carried as 0.11 and 0.1 ohm. Every other block is
 schematic with junction areas and estimated wire loads. The typical value is at tt, the worst is
@@ -66,10 +69,10 @@ over the corners that the row names (tt, slow and fast unless said).
 | calibrated_power_mismatch_slow | the same at slow | -5.5 to -2.5 dBm | | -4.07 to -3.20 dBm | extracted, met |
 | calibrated_power_mismatch_fast | the same at fast | -5.5 to -2.5 dBm | | -4.77 to -3.37 dBm | extracted, met |
 | calibrated_power_rewake | the search from a second wake-up, hold nodes left at 0.65 V | -5.5 to -2.5 dBm | -4.32 dBm | -4.43 dBm (fast), -3.29 dBm (slow) | extracted, met |
-| detector_trip | rf_out amplitude at the trip | 212.4 to 220 mV | 214.8 mV | 218.5 mV (slow) | extracted, met |
-| detector_ripple, detector_settle_up, detector_settle_down | detector ripple at the trip, settling after a code step | at most 2 mV, 80 ns, 250 ns | 0.74 mV, 62.8 ns, 206.1 ns | 1.55 mV (fast), 75.7 ns (fast), 218.0 ns (slow) | extracted, met |
-| comparator_offset | offset sigma, 200 samples | at most 2 mV | 1.61 mV | | schematic, met |
-| comparator_decision | decision time at 1 mV | at most 10 ns | 3.57 ns | 5.19 ns (slow) | schematic, met |
+| detector_trip | rf_out amplitude at the trip | 212.4 to 220 mV | 215.9 mV | 217.9 mV (slow) | extracted, met |
+| detector_ripple, detector_settle_up, detector_settle_down | detector ripple at the trip, settling after a code step | at most 2 mV, 80 ns, 250 ns | 1.63 mV, 60.6 ns, 215.8 ns | 1.63 mV (tt), 62.7 ns (slow), 220.1 ns (slow) | extracted, met |
+| comparator_offset, comparator_offset_slow, comparator_offset_fast | offset sigma at the trip's common mode, 200 samples at tt (0.30 V), 50 at slow (0.23 V) and fast (0.38 V) | at most 2 mV | 1.12 mV | 1.59 mV (fast), 1.25 mV (slow) | schematic, met |
+| comparator_decision | decision time at 1 mV | at most 10 ns | 4.42 ns | 6.50 ns (slow) | schematic, met |
 | code_step | power step between the codes around -4 dBm | at most 1.4 dB | 1.23 dB | 1.25 dB (fast) | extracted, met |
 | average_power_3m | supply power at 3 Mb/s, 1010, code 15, tt | at most 2 mW | 1.49 mW | | extracted, met |
 | driver_startup | dead bias node to 1 dB of settled power | at most 150 ns | 19.9 ns | 29.7 ns (fast) | extracted, met |
