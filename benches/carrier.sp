@@ -82,12 +82,13 @@ rant1 rf_out1 0 50
 * SAVED VECTORS AND INTEGRATION
 * The ratings read every terminal net of every MOS, whose names in an extracted cell follow the
 * layout, so the list is read from the run's own netlist. Saving everything would also keep the
-* model's internal nodes, about 4700 vectors. ngspice lower-cases this command, so the project's
-* path must be in lower case, and the run folder reaches the script on standard input.
+* model's internal nodes, about 4700 vectors. ngspice lower-cases this command, so the script
+* finds the project by walking up from the run folder instead of by its path, which may hold
+* capitals, and the run folder reaches it on standard input.
 * The step limit, not the truncation error, set almost every step at 10 ps. At 15 ps every figure
 * stays within 2 mV or 0.01 dB of the 10 ps run, and at 20 ps the HV rating read 5 mV low.
 .control
-set nets = ( `pwd | sh -c "cd $ROOT && python3 -m harko.netlist -"` )
+set nets = ( `pwd | sh -c "for level in 1 2 3 4 5 6 7 8; do test -f harko/netlist.py || cd ..; done && python3 -m harko.netlist -"` )
 if $#nets < 4
   echo no device nets to save and so no carrier run
 else

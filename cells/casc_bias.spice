@@ -59,23 +59,40 @@ Xnb_diode nb_drain nb vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68
 * REPLICA UNIT
 * One finger of the unit at its current density, switch on and cascode gate at vcasc. Its drain
 * (sense) rises when the replica draws less than the reference, so vcasc is pulled up until
-* it draws exactly that. At the slow corner the loop runs out of pull-up and vcasc settles about
-* 50 mV under vdd (1.031 V).
+* it draws exactly that. At ss and 1.08 V the loop runs out of pull-up, and with the bleeder off
+* there the pass ties vcasc to vdd.
 Xrep_hold sense run rep_drain vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xrep_cascode rep_drain vcasc rep_mid vss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.11p ad=1.11p ps=6.74u pd=6.74u
 Xrep_switch rep_mid run vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xsense_r sense sense_ref vss rppd w=0.5u l=60u   $ 40 kohm, sets the loop gain from the replica current to the pass
 
-* PASS AND BLEEDER
+* PASS
 * Xcs matches the sense_ref diode, so near balance the resistor carries almost nothing. A large
-* error pulls pa far down and the pass gives milliamperes. The bleeder must sink more than the
-* current that the running stage couples into the cascode gates, or the loop loses hold of vcasc.
+* error pulls pa far down and the pass gives milliamperes.
 Xcs pa sense cs_source vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xcs_gate cs_source run vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xload pa pa vdd vdd sg13_lv_pmos w=48u l=0.5u ng=6 as=11.5p ad=9.12p ps=66.88u pd=50.28u   $ a third of the pass, so the pass still gives three times Xcs's current at balance
-Xpass pass_drain pa vdd vdd sg13_lv_pmos w=144u l=0.5u ng=18 as=29.76p ad=27.36p ps=167.44u pd=150.84u   $ wide, so that at slow, where the loop runs out of pull-up, vcasc comes within about 50 mV of vdd
+Xpass pass_drain pa vdd vdd sg13_lv_pmos w=144u l=0.5u ng=18 as=29.76p ad=27.36p ps=167.44u pd=150.84u   $ wide, so that a small drop carries the bleeder where the loop is at its top
 Xpass_gate vcasc run_b pass_drain vdd sg13_lv_pmos w=144u l=0.13u ng=18 as=29.76p ad=27.36p ps=167.44u pd=150.84u   $ as wide as the pass, a few mV
-Xbleed bleed_drain nb vss vss sg13_lv_nmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+
+* BLEEDER
+* At tt and fast the bleeder must sink more than the current that the running stage couples into
+* the cascode gates, or the loop loses hold of vcasc. At ss and 1.08 V the loop is at its top and
+* every microampere of bleeder costs pass drop, so the bleeder follows the corner: a PMOS diode
+* over an NMOS diode across vdd, less a copy of the flat reference, feeds its mirror. Below the
+* reference copy (ss at 1.08 V, either temperature) the bleeder is off and the pass ties vcasc to vdd.
+* Xbs_lim holds the pair to twice the copy, so that fast does not get two and a half times the
+* bleeder of tt, which cost 2 dB at ff, 1.32 V, 85 C with passives wcs.
+Xbs_p bstack bstack vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xbs_n bstack bstack bs_lim vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xbs_lim bs_lim nb bs_src vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xbs_gate bs_src run vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xbm_src bm_out bstack vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ 16 uA at tt and 21 uA at fast
+Xbm_gate bd run_b bm_out vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xbd_hold bd run bd_drain vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xbd_flat bd_drain nb vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ copy of the nb diode, 2.5 times the reference
+Xbd_diode bd_drain bd vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xbleed bleed_drain bd vss vss sg13_lv_nmos w=24u l=0.5u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u   $ about 110 uA at tt and 200 uA at fast
 Xbleed_gate vcasc run bleed_drain vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * RESERVOIR

@@ -4,13 +4,14 @@ Cascode bias
 ``casc_bias`` sets vcasc, the high level of the cascode gates casc[3:0], so that each unit carries
 the current of a replica unit fed from a reference current. The unit current then no longer follows
 the HV cascode's threshold, which moved it 2.6 times from slow to fast when the gates swung to vdd.
-At the slow corner the loop runs out of pull-up and vcasc settles at 1.031 V, 49 mV under vdd
-(vcasc_start bench, ``.ci/run`` of commit d605542), and the units are sized for vcasc near vdd there.
+At ss and 1.08 V the loop runs out of pull-up, and there the bleeder turns itself off, so the pass
+ties vcasc to vdd (1.080 V at slow and at ss, 1.08 V, 85 C in the carrier bench). The units are
+sized for vcasc at vdd there.
 
 Design
 ------
 
-The cell has five parts:
+The cell has six parts:
 
 - A Vgs/R reference: the gate-source voltage of a 2u/2u LV NMOS across an rppd resistor, about
   4.5 uA at tt. It runs while en is high.
@@ -19,8 +20,10 @@ The cell has five parts:
 - The replica: one finger of the unit (3 um HV cascode over a 1 um LV switch that is on), with
   its gate at vcasc. Its drain (sense) rises when it draws less than the reference.
 - A common-source stage (Xcs) that drives a PMOS mirror (a 48u diode into a 144u pass) into vcasc,
-  against a fixed bleeder. Xcs is matched to the sense_ref diode, and a 40 kohm resistor ties sense to sense_ref,
+  against a bleeder. Xcs is matched to the sense_ref diode, and a 40 kohm resistor ties sense to sense_ref,
   so the only high-impedance node of the loop is vcasc itself.
+- The bleeder, whose current follows the corner: about 110 uA at tt, 200 uA at fast and none at
+  ss and 1.08 V (below).
 - A reservoir of 16 thick-oxide MOS gates on vcasc, about 16 pF.
 
 The cell runs while ``run = on OR start`` is high, where start is a window of 180 to 400 ns after
@@ -65,11 +68,73 @@ corners, which move the resistor by +9 % at slow and -9 % at fast. The loop has 
 weak start-up (about 1 uA, off once x rises) and a 0.15 pF kick from en start it within 30 ns
 at every corner.
 
+Bleeder
+-------
+
+At tt and fast the bleeder sinks the current that the running stage couples into the cascode
+gates, and without it the loop loses hold of vcasc after a pulse start (open items). At ss and
+1.08 V the loop is at its top and the pass, in triode, carries nothing but the bleeder, so every
+microampere of bleeder there is pass drop. A flat bleeder of about 140 uA cost 49 mV at slow and
+38 mV at ss, 1.08 V, 85 C, and that drop alone kept code 15 under pout_code15 at the latter
+(``crossings.rst``).
+
+The bleeder's mirror is therefore fed with the difference of two currents:
+
+- a PMOS diode over an NMOS diode across vdd (Xbs_p and Xbs_n, 2u/0.5u each), copied by Xbm_src.
+  Alone, the pair's current falls steeply with the supply and with both thresholds: 22.8, 7.5,
+  10.9 and 43.2 uA at tt, slow, ss at 1.08 V and 85 C, and fast (operating point of the pair
+  alone). Xbs_lim, a copy of the nb diode at twice its width, holds it to about twice the flat
+  reference, so the cell gives 16 uA at tt and 21 uA at fast;
+- a copy of the nb diode (Xbd_flat), 2.5 times the flat reference, about 11 uA at every corner.
+
+What is left flows into Xbd_diode, which Xbleed (24u) copies. Where the pair gives less than the
+copy (ss at 1.08 V, at either temperature), Xbd_flat pulls bd_drain to vss and the bleeder is off.
+The pair is switched at its source and its copy at its drain, and bd is held between pulses like
+nb. Without Xbs_lim the bleeder at fast was 2.4 times that at tt, which cost 2 dB at ff, 1.32 V,
+85 C with passives wcs (``crossings.rst``). With it the ratio is 1.8, and the bleeder at tt is
+112 uA, under the 140 uA of the flat bleeder, so that fast keeps about 200 uA.
+
+.. list-table:: Bleeder current and vcasc, code 15 always on
+   :header-rows: 1
+
+   * - Corner
+     - Bleeder, flat (uA)
+     - Bleeder, following (uA)
+     - vcasc, flat (V)
+     - vcasc, following (V)
+   * - slow
+     - 140
+     - 0
+     - 1.031
+     - 1.080
+   * - ss, 1.08 V, 85 C
+     - 125
+     - 1
+     - 1.042
+     - 1.080
+   * - tt
+     - 141
+     - 112
+     - 1.048
+     - 1.055
+   * - fast
+     - 137
+     - 204
+     - 0.989
+     - 0.967
+
+The currents are read through 0 V sources at the pass and the bleeder in a copy of the cell, on
+the code-15 chain of ``signoff/pa_stage.toml`` (scratch configuration with the crossings added,
+working tree of this change). At tt the smaller bleeder lets the loop settle 7 mV higher (code 15
+2.51 against 2.34 dBm). At fast the larger one asks more of Xcs and the loop holds vcasc 22 mV
+lower (1.84 against 2.42 dBm).
+
 Results
 -------
 
-Carrier bench in ``.ci/run`` of commit d605542 (the drawn driver and stage extracted, this cell
-on its schematic):
+Carrier bench (``signoff sim signoff/harko.toml carrier --corner C`` for C = slow, tt, fast, and
+``signoff sim signoff/crossings/harko.toml carrier --corner slow_hot``, working tree of this
+change, the drawn driver and stage extracted, this cell on its schematic):
 
 .. list-table::
    :header-rows: 1
@@ -78,29 +143,37 @@ on its schematic):
      - slow
      - tt
      - fast
+     - ss, 1.08 V, 85 C
    * - Output power, code 15 (dBm)
-     - -0.21
-     - 2.36
-     - 2.37
-   * - Output power, code 1 (dBm)
-     - -22.04
-     - -19.35
-     - -19.77
-   * - Drain efficiency, code 15 (%)
-     - 29.9
-     - 35.0
-     - 30.1
-   * - Largest LV pair voltage (V)
-     - 1.22
-     - 1.31
-     - 1.43
-   * - Largest HV pair voltage (V)
-     - 1.78
-     - 2.27
+     - 1.38
      - 2.51
+     - 1.84
+     - -0.47
+   * - Output power, code 1 (dBm)
+     - -20.20
+     - -19.02
+     - -20.25
+     - -22.42
+   * - Drain efficiency, code 15 (%)
+     - 36.1
+     - 35.8
+     - 28.6
+     - 27.4
+   * - Largest LV pair voltage (V)
+     - 1.27
+     - 1.32
+     - 1.43
+     - 1.24
+   * - Largest HV pair voltage (V)
+     - 1.90
+     - 2.31
+     - 2.49
+     - 1.74
 
-The vcasc bench of the same run: vcasc at 1.031, 1.048 and 0.989 V at slow, tt and fast, 301 to
-319 uA drawn while the stage is on and 9.1 to 10.5 uA between pulses.
+The vcasc bench on the same tree (``signoff sim signoff/harko.toml vcasc --corner C``): vcasc at
+1.055 and 0.967 V at tt and fast, 311 and 434 uA drawn while the stage is on and 10.3 to 10.5 uA
+between pulses. With the flat bleeder (``.ci/run`` of commit d605542) vcasc was 1.031, 1.048 and
+0.989 V at slow, tt and fast and the cell drew 301 to 319 uA while on.
 
 Attempts on start-up and pulse-start recovery
 ---------------------------------------------
@@ -162,7 +235,9 @@ Planted fault
 
 ``tests/faults/replica_gate_on_vdd.patch`` ties the gate of the replica's cascode to vdd instead of
 vcasc, a one-net slip that opens the loop. The replica then draws a fixed current, so at tt and fast
-sense falls, the pass turns off and the bleeder pulls vcasc down. The fault is entered in
+sense falls, the pass turns off and the bleeder pulls vcasc down (-42.5 and -43.2 dBm at code 15).
+At slow the bleeder is off and vcasc is at vdd already, so there the fault changes nothing. The
+fault is entered in
 ``signoff/pa_stage.toml`` against its code-15 row, whose bench (the code-15 chain, 51 ns) is the
 shortest that carries casc_bias.
 
@@ -257,12 +332,10 @@ sampled gate of the mirrors, so that the loop does not restart from nothing.
 Open items
 ----------
 
-- At slow the loop is still at its top: vcasc sits 49 mV under vdd, because the bleeder and the
-  current that the stage couples into the cascode gates need more pull-up than the pass gives
-  there. Code 15 at slow has 0.8 dB over pout_code15 at the sign-off corner, and none at the
-  crossing slow_hot (``crossings.rst``).
 - The reference runs whenever en is high, 10.2 uA between pulses at fast (vcasc bench at fast),
   where the plan has casc_bias draw nothing between pulses.
-- At tt and fast the bleeder (about 120 uA) is only just larger than the coupled current. With
-  60 uA the loop lost hold of vcasc and it overshot by 3 to 7.5 % after a pulse start (scratch
+- At tt the bleeder (now about 110 uA) is only just larger than the coupled current. With 60 uA
+  the flat bleeder lost hold of vcasc and it overshot by 3 to 7.5 % after a pulse start (scratch
   runs); with 240 uA vcasc fell to 0.77 V at slow.
+- The bleeder's turn-off at ss and 1.08 V rests on the difference of two currents of about 11 uA
+  (the pair and the flat copy), which only the corners have checked, not mismatch.

@@ -19,7 +19,7 @@ The corners work and the drawn driver and stage (main at 8f0c8e7) were read agai
 review, by three reviewers: one on the RF path and casc_bias, one on calibration and the sequence,
 and one on whether every figure can fail. They read the netlists, the layout, the benches, the
 measurement code and the raw files of a sign-off rerun on a clean clone, and worked cases by hand.
-D13 also rests on one timing comparison of two extracted netlists. D1, D3, D4, D6 and D12
+D13 also rests on one timing comparison of two extracted netlists. D1, D4, D6 and D12
 stay open and are named so, each with its item in ``signoff/pending``.
 
 .. list-table::
@@ -54,8 +54,9 @@ stay open and are named so, each with its item in ``signoff/pending``.
      - At slow casc_bias stops regulating short of vdd, with the pass dropping 46 mV, and code 15
        is -1.59 dBm at the crossing ss, 1.08 V, 85 C.
      - medium
-     - Open.
-     - ``pout_code15``; pending ``crossing_slow_hot_power``
+     - The bleeder of casc_bias follows the corner and is off at ss and 1.08 V, so the pass ties
+       vcasc to vdd there: code 15 is -0.47 dBm at that crossing (``crossings.rst``).
+     - ``pout_code15``; the crossing is run outside CI (``signoff/crossings/harko.toml``)
    * - D4
      - The ratings are read with ideal supplies and both grounds on the bench's ground, while about
        70 mV of bounce through the vss_pa bond would use the last of the LV margin at fast.

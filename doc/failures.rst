@@ -250,9 +250,35 @@ Code-15 power under the limit at slow and hot
   already holds vcasc near its top at slow, so nothing is left to make up the mobility that the
   switches and cascodes lose at 85 C.
 - With the replica at 14 times and the wider pass of casc_bias (commit d605542) the same corner
-  gives -1.59 dBm (``crossings.rst``).
-- Fix: none yet; listed in ``signoff/pending`` (crossing_slow_hot_power). It needs more unit width,
-  which changes the drawn stage, or a vcasc above vdd.
+  gives -1.59 dBm (``crossings.rst``), and -1.67 dBm once the drain straps were drawn.
+- Cause, read from the carrier bench's raw files: the switches and the supply leave room (cascode
+  sources about 30 mV over ground while on, drain never under 0.42 V). The cascode current is set
+  by vcasc, which sat 38 mV under vdd at 85 C and 49 mV at -40 C. At ss and 1.08 V the pass is in
+  triode and carries nothing but the flat bleeder (125 to 140 uA), so the drop is the bleeder
+  current over the pass's conductance. An ideal vcasc at vdd gave -0.44 dBm at slow_hot.
+- Fix: the bleeder follows the corner. Its mirror takes the current of a PMOS diode over an NMOS
+  diode across vdd, held to twice a copy of the flat reference and less another copy, so it gives
+  112 uA at tt and 204 uA at fast and turns off at ss and 1.08 V. Code 15 is -0.47 dBm at slow_hot
+  and 1.38, 2.51 and 1.84 dBm at slow, tt and fast (``signoff sim`` of the carrier bench at those
+  corners, working tree of the fix). A wider pass and a diode-pair bleeder without the
+  subtraction were tried first and not kept (``crossings.rst``, Code-15 power at slow_hot).
+
+Bleeder that follows the corner too steep at fast
+-------------------------------------------------
+
+- Seen at the crossing fast_passives_wcs (ff, 1.32 V, 85 C, passives wcs) in the carrier bench
+  (``signoff sim signoff/crossings/harko.toml carrier --corner fast_passives_wcs``) on the first
+  bleeder that follows the corner: -1.83 dBm at code 15 and 18.3 % of drain efficiency, against
+  0.05 dBm and 23.1 % with the flat bleeder on the same tree (code-15 chain). Every sign-off row had passed on that tree,
+  with code 15 at 1.04 dBm and 26.0 % at fast.
+- Cause: the bleeder was a copy of the diode pair's current less a flat copy, and a difference
+  of two currents grows faster than either. It gave 342 uA at fast against 141 uA at tt. The pass
+  gives three times Xcs's current at balance, so a larger bleeder makes Xcs carry more and sense
+  settle further over sense_ref, and the loop holds vcasc lower (0.941 against 0.989 V at fast).
+- Fix: Xbs_lim, a copy of the nb diode at twice its width, holds the pair to twice the flat
+  reference, and the bleeder is 112 uA at tt and 204 uA at fast. The same crossing now gives
+  -0.70 dBm and 21.1 %. The pair's knee is soft near tt, so the bleeder is still 1.8 times larger
+  at fast.
 
 Pulses at fast start 2.6 dB high
 --------------------------------
