@@ -43,8 +43,11 @@ Xsu_pull pref su vss vss sg13_lv_nmos w=0.15u l=6u as=0.051p ad=0.051p ps=0.98u 
 Xkick en_b pref cap_cmim w=10u l=10u   $ 0.15 pF, pulls pref down as en rises, for a start within 30 ns
 
 * GATED MIRRORS
-* Switched at their drains, so that a pulse start does not kick pref. Source switching moved the
-* reference by 15 % for 40 ns at each pulse.
+* Switched at their drains, because source switching moved the reference by 15 % for 40 ns at each
+* pulse. The drains still leave vdd at each run edge and couple into pref through the mirrors' own
+* gate capacitance. Xpref_cancel, a PMOS of about a third of the mirrors' width with its channel on
+* run, puts the opposite charge on pref. Without it pref fell 48 mV at a pulse start at fast and the
+* loop followed it, so vcasc stood 11 % over its continuous-wave level 8 ns into the pulse.
 Xrep_src rep_out pref vdd vdd sg13_lv_pmos w=14u l=0.5u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u   $ 14 times the reference: code 15 near 2.4 dBm at tt and fast, so -4 dBm falls at codes 6 and 7 or higher
 Xrep_gate sense run rep_out vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 Xrep_gate_p sense run_b rep_out vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ lets sense reach vdd at the slow corner
@@ -55,6 +58,7 @@ Xnb_src nb_out pref vdd vdd sg13_lv_pmos w=2.5u l=0.5u as=0.85p ad=0.85p ps=5.68
 Xnb_gate nb run_b nb_out vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xnb_hold nb run nb_drain vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xnb_diode nb_drain nb vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xpref_cancel run pref run vdd sg13_lv_pmos w=9u l=0.5u as=3.06p ad=3.06p ps=18.68u pd=18.68u   $ 9u against 25u of mirrors, from 8u and 10u in scratch runs at tt and fast
 
 * REPLICA UNIT
 * One finger of the unit at its current density, switch on and cascode gate at vcasc. Its drain

@@ -16,7 +16,8 @@ The cell has six parts:
 - A Vgs/R reference: the gate-source voltage of a 2u/2u LV NMOS across an rppd resistor, about
   4.5 uA at tt. It runs while en is high.
 - Gated mirrors that feed the replica (14 times the reference) and the sense_ref diode. They are
-  switched at their drains while the rest of the cell sleeps.
+  switched at their drains while the rest of the cell sleeps. A PMOS with its channel on run
+  (Xpref_cancel) cancels the charge that the mirror drains put on pref at each run edge.
 - The replica: one finger of the unit (3 um HV cascode over a 1 um LV switch that is on), with
   its gate at vcasc. Its drain (sense) rises when it draws less than the reference.
 - A common-source stage (Xcs) that drives a PMOS mirror (a 48u diode into a 144u pass) into vcasc,
@@ -33,12 +34,63 @@ In calibration cal_on raises on as well, so the cell runs throughout the search.
 
 The stage's enable port takes on in ``harko_analog``, so casc[k] is ``on AND code[k]`` and every
 pulse switches the cascode gates between 0 and vcasc. Each pulse start takes about 1.3 pC from
-vcasc (15 HV gates at about 1 V), which is 8 % of the 16 pF reservoir. Restoring that to 0.5 % in
-20 ns needs an output conductance of about 5 mS, or a reservoir of several hundred pF, and this
-cell does not have it (open items below).
+vcasc (15 HV gates at about 1 V), which is 8 % of the 16 pF reservoir. The loop restores it within
+about 10 ns, because a large error pulls pa far down (to about 0.7 V at fast, 0.6 V under vdd).
 
 The per-group hold capacitors shrink from 3.75 pF to 0.94 pF, because the inverter PMOS of each
 gate driver (16, 8, 4 and 2 um) ties casc[k] to the reservoir at 922 MHz.
+
+Pulse start
+-----------
+
+Between pulses the mirror drains rest at vdd. At each run edge they fall to their working level
+(about 0.4 V), and the mirrors' gate-drain capacitance and channel charge pull pref down with them.
+pref is the diode node of a 4.5 uA reference inside a slow Vgs/R loop, so it took 30 to 40 ns to
+come back. Every mirror gave more current meanwhile, and the loop regulated the replica to that
+larger current, so vcasc rose over its continuous-wave level and the stage's output with it. This
+was the pulse-start overshoot of the envelope (``failures.rst``).
+
+Xpref_cancel is a PMOS of 9u by 0.5u, gate on pref, source and drain on run, bulk on vdd. As run
+rises its channel forms at the mirrors' own Vsg, so its charge follows the mirrors' over the corners
+and puts the opposite charge on pref. At a falling edge it cancels the drains' rise the same way.
+It draws no current. The mirrors it balances are Xrep_src, Xmid_src and Xnb_src, 25u in all, and
+Xpref_cancel must keep about a third of their width if they change.
+
+Figures of a scratch deck of the cell alone, with a 1.5 pF gate load switched by on and no stage,
+which gives the vcasc bench's recovery within 0.03 % (7.16 %, 3.14 % and 0.109 % at fast, tt and
+slow against the bench's 7.19 %, 3.15 % and 0.11 %):
+
+.. list-table:: pref and vcasc after a pulse start, scratch deck of the cell alone
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - tt
+     - fast
+   * - pref at rest (V)
+     - 0.428
+     - 0.602
+     - 0.800
+   * - pref fall at a pulse start, without Xpref_cancel (mV)
+     - 10
+     - 34
+     - 48
+   * - vcasc peak over its continuous-wave level, without (%)
+     - 0.1
+     - 5.8
+     - 11.4
+   * - vcasc 20 ns after the start, without (%)
+     - 0.11
+     - 3.14
+     - 7.16
+   * - vcasc peak over its continuous-wave level, with (%)
+     - 0
+     - 0.35
+     - 0.06
+   * - vcasc 20 ns after the start, with (%)
+     - 0.19
+     - 0.04
+     - 0.06
 
 Reference current
 -----------------
@@ -204,10 +256,111 @@ Two rows on vcasc come from the plan: start-up from a dead reservoir within 150 
    at tt, but the pass gate slowed the loop: 0.73 % at tt and 3.08 % at slow 20 ns after a pulse
    start, with 1.6 % and 3.4 % of overshoot (vcasc bench at tt and slow on that tree).
 
-The second attempt shows that a follower restores the charge in time. What it lacks is a level
-that reaches vdd at slow and carries no systematic offset, for example a follower whose pass is
-the replica's own mirror, or a trim of the hold level against the replica. Until then both rows
-stay open with the figures of this cell.
+The next attempts were made after the pulse bench at fast had been read node by node (scratch
+copy of ``signoff sim signoff/harko.toml pulse --corner fast``, rerun with ngspice, see
+``failures.rst``). vcasc dips 6 % for about 2 ns at the edge and then stands 11.3 % over its
+continuous-wave level 8 ns into the pulse, and the envelope's excess follows that rise.
+
+4. An output that pulls down with the error as well as up: a copy of Xcs against a 7u mirror of
+   pref, whose shortfall feeds a 1u diode mirrored 16 times onto vcasc, all gated by run (same
+   scratch copy at fast). vcasc peaked at 1.119 V against 1.101 V, and the envelope at +2.04 dB
+   against +1.79 dB, although the excess fell under 1 dB by 17.8 ns instead of 25.4 ns. The
+   pull-down only acts once sense is under sense_ref, and at the peak the loop is already
+   regulating. Not kept.
+5. The stage's enable on bias_on, so that the cascode gates stay at vcasc through the wake and a
+   pulse start takes no charge (same scratch copy at fast, a diagnosis rather than a candidate,
+   because every bench that holds the stage would change with it). The dip was gone (0.994 V at the
+   edge against 0.931 V), but vcasc still peaked at 1.106 V and the envelope at +1.84 dB. So the
+   1.3 pC is not what lifts vcasc.
+6. The cancellation on pref described under Pulse start. An ideal capacitor from run to pref in the
+   scratch deck of the cell alone gave its size: with 12, 15 and 18 fF vcasc was 1.34 % over,
+   0.12 % over and 1.02 % under its level 20 ns after the start at fast. The kit's smallest MIM
+   capacitor is 70 fF, and a PMOS channel also follows the mirrors' Vsg, so a PMOS took its place
+   and was swept in the same deck:
+
+   .. list-table:: vcasc 20 ns after a pulse start, scratch deck of the cell alone
+      :header-rows: 1
+
+      * - Xpref_cancel
+        - slow
+        - tt
+        - fast
+      * - none
+        - 0.11 %
+        - 3.14 %
+        - 7.16 %
+      * - 6u
+        -
+        - 1.01 %
+        - 2.14 %
+      * - 8u
+        -
+        - 0.31 %
+        - 0.72 %
+      * - 9u (kept)
+        - 0.19 %
+        - 0.04 %
+        - 0.06 %
+      * - 10u
+        -
+        - 0.40 %
+        - 0.58 %
+
+   With 9u, on the working tree of this change (``signoff sim signoff/harko.toml BENCH --corner
+   C``):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - before
+        - with Xpref_cancel
+      * - vcasc 20 ns after a pulse start, slow, tt and fast (vcasc bench)
+        - 0.11, 3.16 and 7.19 %
+        - 0.185, 0.031 and 0.088 %
+      * - vcasc crossings after a pulse start, slow, tt and fast (vcasc bench)
+        - 1, 1 and 0
+        - 0, 1 and 1
+      * - vcasc start-up from en, slow, tt and fast (vcasc_start bench)
+        - 16.3, 41.2 and 56.4 ns
+        - 33.6, 38.0 and 56.4 ns
+      * - Envelope peak over its settled level, code 15, fast (pulse bench)
+        - +1.79 dB
+        - +0.02 dB
+      * - Envelope peak over its settled level, code 15, tt (pulse bench)
+        - +1.05 dB
+        - +0.09 dB
+      * - Pulse settling to 1 dB, fast and tt (pulse bench)
+        - 25.9 and 13.7 ns
+        - 6.4 and 7.2 ns
+      * - Pulse energy, fast and tt (pulse bench)
+        - 1218.9 and 1012.0 pJ
+        - 1180.0 and 995.7 pJ
+      * - Power between pulses, fast and tt (pulse bench)
+        - 16.90 and 14.55 uW
+        - 16.90 and 14.55 uW
+      * - Code-15 power, slow (carrier bench)
+        - -0.304 dBm
+        - -0.304 dBm
+      * - Largest LV and HV pair voltage, fast (carrier bench)
+        - 1.430 and 2.509 V
+        - 1.428 and 2.316 V
+      * - pulse_vs_cw, tt and fast (channel bench, code 6 at both after the change)
+        - +0.23 and +0.48 dB
+        - +0.046 and +0.084 dB
+
+   The envelope figures are read from the pulse bench's raw file against the mean envelope from
+   40 ns after the edge to 10 ns before the fall. The figures before the change come from the same
+   commands on the tree without Xpref_cancel, with these exceptions. vcasc at slow and tt and
+   pulse_vs_cw are from ``.ci/run`` of commit 08a3acd, the crossings at slow and tt
+   from ``.ci/run`` of commit c29ec57, and the start-up from ``.ci/run`` of commit d605542. The
+   carrier runs at slow and fast were rerun with ngspice from their run folders, with the net list
+   written out, because the bench's net-list command needs a project path in lower case. Kept.
+
+The kept cell meets vcasc_recovery at every corner with a margin of more than two times, and
+vcasc_ringing with one crossing at tt and fast, its limit. The charge of the cascode gates, which
+this page had taken for the limit, is restored by the pass in about 10 ns. What is left of
+pulse_vs_cw at fast is a settled difference between the data pulses and the trial (``failures.rst``).
 
 Start-up bench
 --------------
@@ -336,6 +489,17 @@ Open items
   where the plan has casc_bias draw nothing between pulses.
 - At tt the bleeder (now about 110 uA) is only just larger than the coupled current. With 60 uA
   the flat bleeder lost hold of vcasc and it overshot by 3 to 7.5 % after a pulse start (scratch
-  runs); with 240 uA vcasc fell to 0.77 V at slow.
+  runs); with 240 uA vcasc fell to 0.77 V at slow. These runs were made before Xpref_cancel, and
+  the scratch deck of the cell alone, which has no coupled current, gives the vcasc bench's
+  figures, so the overshoot with 60 uA may have been the reference's kick. They were not repeated.
 - The bleeder's turn-off at ss and 1.08 V rests on the difference of two currents of about 11 uA
   (the pair and the flat copy), which only the corners have checked, not mismatch.
+- Xpref_cancel is sized at the three sign-off corners with the flat bleeder. At the two fast
+  crossings where recovery was worst, the vcasc bench gave 0.047 % at fast_cold_high and 0.340 %
+  at fast_passives_wcs 20 ns after a pulse start, against 0.99 % and 8.24 % (``crossings.rst``).
+  But at fast_cold_high vcasc then crossed its level twice, against one for vcasc_ringing: the
+  pass lifts it 2.1 % over its level after the gates' charge is restored, and it then settles
+  from under (``signoff sim signoff/crossings/harko.toml vcasc --corner fast_cold_high``, the same
+  at fast_passives_wcs, on the tree with Xpref_cancel and the flat bleeder). The other three
+  crossings were run only in the scratch deck of the cell alone, which gives 0.22 % at
+  fast_hot_low, 0.22 % at slow_hot and 0.09 % at slow_passives_bcs with no crossing of the level.

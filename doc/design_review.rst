@@ -19,8 +19,8 @@ The corners work and the drawn driver and stage (main at 8f0c8e7) were read agai
 review, by three reviewers: one on the RF path and casc_bias, one on calibration and the sequence,
 and one on whether every figure can fail. They read the netlists, the layout, the benches, the
 measurement code and the raw files of a sign-off rerun on a clean clone, and worked cases by hand.
-D13 also rests on one timing comparison of two extracted netlists. D1, D4, D6 and D12
-stay open and are named so, each with its item in ``signoff/pending``.
+D13 also rests on one timing comparison of two extracted netlists. D4, D6 and D12 stay
+open and are named so, each with its item in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -36,9 +36,13 @@ stay open and are named so, each with its item in ``signoff/pending``.
        every pulse start kicks the loop: at fast vcasc dips to 0.890 V and then overshoots its
        continuous-wave level by 8.3 %, and the code-15 envelope starts 1.6 dB high.
      - high
-     - Open. The output that pulls down as hard as it pulls up and the parked mirror drains are
-       not built.
-     - rows ``vcasc_recovery`` and ``pulse_vs_cw``, both pending
+     - The kick came from the reference rather than the output. The mirror drains pull pref down
+       as they leave vdd, and the loop follows pref for 30 to 40 ns. Xpref_cancel, a PMOS with its
+       channel on run, puts the opposite charge on pref, so vcasc is 0.09 % off 20 ns after a pulse
+       start at fast and the envelope starts within 0.1 dB of its settled level
+       (``failures.rst``, ``casc_bias.rst``). An output that pulls down with the error was tried
+       and raised the peak.
+     - rows ``vcasc_recovery`` and ``pulse_vs_cw``
    * - D2
      - Every row's ground joined one 0.6 um Metal4 spine, about 7 ohm common to all 15 units, and the
        drain ran on a 2 um Metal5 spine, about 2.6 ohm. The capacitance-only extraction saw neither.
@@ -86,7 +90,7 @@ stay open and are named so, each with its item in ``signoff/pending``.
      - ``channel.pcal_dbm`` is the mean power over each pulse from 10 ns after the bit_clk rise to
        its fall, and ``pulse_vs_cw_db`` compares it with the settled power of the trial that last
        ran the final code.
-     - rows ``calibrated_power`` and ``pulse_vs_cw`` (pending, D1); tests in ``tests/test_post.py``
+     - rows ``calibrated_power`` and ``pulse_vs_cw``; tests in ``tests/test_post.py``
    * - D8
      - In RUN the clock gate of harko_cal passes the clock, 2 to 4 uW that no idle figure holds.
      - low

@@ -286,24 +286,92 @@ Pulses at fast start 2.6 dB high
 - Seen by reading the channel runs of the sign-off of commit 96d2380 (``channel.raw`` at slow, tt and
   fast, envelope over each carrier period): each data pulse at fast started at 302 mV against 225 mV
   settled, 2.6 dB high, and stayed more than 0.5 dB off for 38 to 39 ns of its 162 ns. At tt the
-  start was 0.9 dB high for 24 to 25 ns, and at slow 0.05 dB.
-- Cause: not found yet. What was read: the stage's supply current follows the envelope (3.08 mA a
-  carrier period 9 ns into the pulse at fast, against 2.31 mA settled, channel bench), so the stage
-  itself draws more at a pulse start. The pulse bench at code 15 shows the same at fast (583 mV
-  against 499 mV settled, +1.3 dB) and at tt (+0.5 dB). There the driver's input moves by less
-  than 25 mV through the pulse, and the vcasc bench shows vcasc dipping 7.6 % at a pulse start at
-  fast, not rising, with the level held between pulses within 0.05 % of the continuous-wave level.
-  Neither explains the overshoot alone; the feed inductor's current ramp at a pulse start and the
-  cascode gates (casc[k], behind the gate drivers, not vcasc itself) are the next places to look.
-- Seen again in the channel runs of ``.ci/run`` of commit d605542, with casc_bias at 14 times: at
-  fast (code 7) each pulse peaks 3.0 dB over its settled amplitude and is more than 1 dB off for
-  28.8 to 29.1 ns, and its mean power from 2 ns after the edge to 10 ns before its fall is 0.45 dB
-  over the settled power. At tt (code 6) the peak is 1.8 dB, 19 to 20 ns, +0.13 dB; at slow none.
-  In ``.ci/run`` of commit 224fd89 the search at fast ends at code 6: peak 3.1 dB, 28.8 to 29.1 ns,
-  +0.44 to +0.46 dB.
-- Fix: none yet. The calibration reads the settled part of each trial, so the calibrated power is
-  the settled power, and the pulse energy at fast is the higher for the overshoot. Listed in
-  ``signoff/pending`` (row pulse_vs_cw).
+  start was 0.9 dB high for 24 to 25 ns, and at slow 0.05 dB. In the channel runs of ``.ci/run`` of
+  commit d605542 each pulse at fast (code 7) peaked 3.0 dB over its settled amplitude and was more
+  than 1 dB off for 28.8 to 29.1 ns, at tt (code 6) 1.8 dB for 19 to 20 ns, and at slow not at all.
+  The calibration reads the settled part of each trial, so the data pulses at fast carried
+  0.45 dB more than the calibrated power (row pulse_vs_cw).
+- Read first, without finding the cause: the stage's supply current follows the envelope, the
+  driver's input moves by less than 25 mV through the pulse, and the vcasc bench's droop figure
+  shows vcasc 8 % low at a pulse start.
+- Read next, on a copy of the pulse run at fast (code 15) with more nodes saved and rerun with
+  ngspice. Means over two carrier periods from the edge:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - After the edge
+       - Envelope
+       - vcasc
+       - casc3
+       - Feed inductor
+       - drv
+       - Driver input
+     * - 0 to 2 ns
+       - rising
+       - 0.931 V
+       - 0.685 V
+       - 2.19 mA
+       - 0.549 V
+       - 0.674 V
+     * - 8 ns
+       - +1.79 dB
+       - 1.101 V
+       - 1.098 V
+       - 5.40 mA
+       - 0.693 V
+       - 0.664 V
+     * - 16 ns
+       - +1.51 dB
+       - 1.073 V
+       - 1.070 V
+       - 5.13 mA
+       - 0.692 V
+       - 0.663 V
+     * - 24 ns
+       - +1.05 dB
+       - 1.040 V
+       - 1.037 V
+       - 4.83 mA
+       - 0.691 V
+       - 0.663 V
+     * - 40 ns
+       - +0.23 dB
+       - 0.998 V
+       - 0.996 V
+       - 4.38 mA
+       - 0.691 V
+       - 0.663 V
+     * - settled
+       - 0
+       - 0.989 V
+       - 0.986 V
+       - 4.23 mA
+       - 0.692 V
+       - 0.665 V
+
+  vcasc dips for about 2 ns as the cascode gates take their charge and then rises 11.3 % over its
+  continuous-wave level, and the envelope's excess follows it in time and size. casc[k] follows
+  vcasc within 3 mV. The feed inductor's current, the average drain (1.28 to 1.30 V), vss_array,
+  drv, the driver's input and x1 stay flat or follow the envelope. The vcasc bench's droop figure
+  reads the dip and missed the rise.
+- Cause: the gated mirrors of casc_bias. Their drains rest at vdd between pulses and fall to about
+  0.4 V at each pulse start, which couples onto pref through the mirrors' gate capacitance. In a
+  scratch deck of the cell alone pref fell 48 mV at fast, 34 mV at tt and 10 mV at slow and took
+  30 to 40 ns to recover, and meanwhile the loop regulated the replica to the larger mirror
+  current. With the cascode gates held at vcasc through the wake, so that no charge is taken at the
+  edge, vcasc still peaked at 1.106 V (``casc_bias.rst``, attempt 5).
+- Fix: Xpref_cancel, a 9u by 0.5u PMOS with gate on pref and channel on run, which puts the opposite
+  charge on pref at each run edge (``casc_bias.rst``, Pulse start). At code 15 the envelope peaks
+  +0.02 dB over its settled level at fast and +0.09 dB at tt, against +1.79 and +1.05 dB before, and
+  vcasc is 0.088 % off 20 ns after a pulse start at fast against 7.19 % (``signoff sim
+  signoff/harko.toml pulse --corner fast``, the same at tt, and the vcasc bench at fast, working tree
+  of the fix). In the channel bench the data pulses are within 0.1 dB of their settled level from
+  about 11 ns after the edge at fast and tt, and pulse_vs_cw reads +0.084 dB at fast and +0.046 dB at
+  tt against +0.48 and +0.23 dB in ``.ci/run`` of commit 08a3acd (``signoff sim signoff/harko.toml
+  channel --corner fast``, the same at tt, working tree of the fix). What is left at fast is a settled
+  difference: the data pulses at code 6 settle at -4.38 dBm, and the trial at code 6 ends at -4.47
+  dBm. It was not looked into.
 
 Code step over 1.4 dB at tt and fast
 ------------------------------------
@@ -341,9 +409,11 @@ Envelope at the fast corner, read at the review
   (code 8) starts at about 340 mV against 245 mV settled, and the pulse bench at code 15 at about
   520 mV against 420 mV. The one-period envelope also shows a short tick at each turn-off, no
   higher than the settled level.
-- Cause: the pulse-start overshoot above; the tick was not looked into and may be the envelope's
+- Cause: the pulse-start overshoot above. The tick was not looked into and may be the envelope's
   window straddling the turn-off.
-- Fix: none yet (pending row pulse_vs_cw).
+- Fix: Xpref_cancel in casc_bias, as above. The first trial at fast (code 8) now peaks 0.01 dB over
+  its settled 246 mV (``signoff sim signoff/harko.toml channel --corner fast``, working tree of the
+  fix).
 
 Second wake-up started from a pumped detector
 ---------------------------------------------
