@@ -6,6 +6,15 @@
 * Johnson state, and g1 AND g2 is high for exactly the one state after it. Only one ring
 * bit changes at each edge, so that decode cannot glitch.
 
+* A rate change while the ring runs can leave it in a state outside the new cycle, and a
+* plain Johnson ring keeps such a state for good (8 to 20 gave three pulses every 20
+* periods). Stages 4 and 5 therefore take an AND of their neighbour and a correction term.
+* In Johnson terms (even stages read inverted) stage 4 clears a one in stage 3 that has
+* zeros on both sides, and stage 5 fills a zero leaving stage 4 while stages 1 and 5 hold
+* ones, which removes runs of three zeros or fewer. Neither term acts in a valid state, so
+* the four ratios count as before. From any state the ring is in the cycle of its tap
+* within 21 reference periods, and within 16 after a change from a running rate.
+
 * DIV_RUN HOLD DELAY
 * div_run comes from logic clocked by the same edge and can arrive before a slow
 * ref_clk edge has closed the latch. About 1.6 ns of delay keeps it from passing early
@@ -62,13 +71,27 @@ Xretime data_b rclk data_r div_run_b vdd vdd vss tspc_dff
 Xring1 d1 gclk g1 run_b vdd vdd vss tspc_dff
 Xring2 g1 gclk g2 vss run vdd vss tspc_dff
 Xring3 g2 gclk g3 run_b vdd vdd vss tspc_dff
-Xring4 g3 gclk g4 vss run vdd vss tspc_dff
-Xring5 g4 gclk g5 run_b vdd vdd vss tspc_dff
+Xring4 g3 fix4 gclk g4 vss run vdd vss tspc_dff_and
+Xring5 g4 fix5 gclk g5 run_b vdd vdd vss tspc_dff_and
 Xring6 g5 gclk g6 vss run vdd vss tspc_dff
 Xring7 g6 gclk g7 run_b vdd vdd vss tspc_dff
 Xring8 g7 gclk g8 vss run vdd vss tspc_dff
 Xring9 g8 gclk g9 run_b vdd vdd vss tspc_dff
 Xring10 g9 gclk g10 vss run vdd vss tspc_dff
+
+* RING CORRECTION
+* fix4 = NAND(g2, g4), fix5 = NAND(g1, g5)
+* min width, each drives two gates in the next input stage and moves at most once a period
+* Both PMOS of fix4 are off in reset, so they are long to keep the standby current down. At
+* ff, 85 C a 0.15 um PMOS leaks 0.70 nA at 0.13 um length and 0.12 nA at 0.5 um.
+XMC1 fix4 g2 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMC2 fix4 g4 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMC3 fix4 g2 c4 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMC4 c4 g4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMC5 fix5 g1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMC6 fix5 g5 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMC7 fix5 g1 c5 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMC8 c5 g5 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * FEEDBACK TAP SELECT
 * d1 = g1, not g2, not g4 or not g10 for rate 00, 01, 10, 11
@@ -124,6 +147,8 @@ Cwire_run run vss 2f
 Cwire_g1 g1 vss 1f
 Cwire_g2 g2 vss 1f
 Cwire_tap tap vss 1f
+Cwire_fix4 fix4 vss 1f
+Cwire_fix5 fix5 vss 1f
 Cwire_pulse pulse vss 2f
 Cwire_bit_clk bit_clk vss 2f
 .ends rz_divider

@@ -357,10 +357,36 @@ continuous-wave level 8 ns into the pulse, and the envelope's excess follows tha
    carrier runs at slow and fast were rerun with ngspice from their run folders, with the net list
    written out, because the bench's net-list command needs a project path in lower case. Kept.
 
-The kept cell meets vcasc_recovery at every corner with a margin of more than two times, and
-vcasc_ringing with one crossing at tt and fast, its limit. The charge of the cascode gates, which
-this page had taken for the limit, is restored by the pass in about 10 ns. What is left of
-pulse_vs_cw at fast is a settled difference between the data pulses and the trial (``failures.rst``).
+With the flat bleeder the kept cell met vcasc_recovery at every corner with a margin of more than
+two times, and vcasc_ringing with one crossing at tt and fast, its limit. The charge of the cascode
+gates, which this page had taken for the limit, is restored by the pass in about 10 ns. What is
+left of pulse_vs_cw at fast is a settled difference between the data pulses and the trial
+(``failures.rst``).
+
+With the bleeder that follows the corner (Bleeder, above) and Xpref_cancel together, the vcasc
+bench gives 0.70, 0.061 and 0.053 % at slow, tt and fast 20 ns after a pulse start, with 0, 1 and
+1 crossings (``signoff sim signoff/harko.toml vcasc --corner slow,tt,fast``, tree of commit
+fd357dd). At slow the bleeder is off and the loop is at its top, so after the gates' charge the
+pass, in triode, brings vcasc back to vdd with the time constant of its on-resistance and the
+reservoir: 11.7 % at the edge and 0.70 % 20 ns later. The channel bench on the same tree gives
+pulse_vs_cw of +0.041 and +0.078 dB at tt and fast. Three more attempts at slow, each on a scratch
+copy of the cell with the same command:
+
+7. Pass, its switch and its diode 1.5 times wider (216u, 216u and 72u): 0.55, 0.13 and 0.041 % at
+   slow, tt and fast, with 0.56 and 0.76 % of overshoot at tt and fast against 0.30 and 0.51 %. The
+   pass's gate, pa, is slower to pull down with the larger gate, so the wider pass gains less than
+   its width. Not kept.
+8. The reservoir at 24 and 32 pF (24 and 32 gates): 1.28 and 1.68 % at slow, which confirms the
+   time constant above. Not kept.
+9. The reservoir at 12 and 10 pF: 0.39 and 0.25 % at slow, 0.073 and 0.17 % at tt, 0.13 and
+   0.14 % at fast, so vcasc_recovery is met at every corner. But the loop's pole at vcasc moves up
+   with the smaller reservoir, and vcasc then crosses its level twice after a pulse start, at fast
+   with 12 pF (1.78 % of overshoot) and at tt and fast with 10 pF, against one for vcasc_ringing.
+   Not kept.
+
+The cell keeps 16 pF, and vcasc_recovery stays open at slow (``signoff/pending``). A pass that
+reaches vdd with a lower on-resistance without more gate on pa, or a pa held at its level between
+pulses, is what remains.
 
 Start-up bench
 --------------

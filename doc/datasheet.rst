@@ -89,8 +89,10 @@ Ports
      - output
      - calibration done, data may start
 
-rate must not change while en is high, because the divider's ring only picks its tap from it
-(pending ``divider_rate_change``).
+rate may change while the divider runs. From 16 reference periods after the change (21 if the
+two bits straddle a reference edge and pass through a third rate) the divider gives exactly one
+pulse per bit of the new rate. Pulses before that may be spaced wrongly, so data should be held low
+across a change.
 
 Operating conditions
 --------------------
@@ -426,6 +428,9 @@ bench (``harko/model.py``, decks ``benches/model_*.sp``, the driver and the stag
   gain and offset the input offset of one fixed-seed mismatch sample of the comparator at the
   detector's common mode at that corner. The comparator reads no carrier until the detector has
   settled after cal_on (t_wake).
+
+The divider's ring is modelled stage by stage with its correction terms, so that a rate change
+settles in the model as it does in the transistors.
 
 The model bench prints ``ratio_pct`` (the supply power at 0.3 Mb/s over that at 3 Mb/s, 1010,
 code 15, as the specification's 3 Mb/s average) and ``agree_db`` (the fit's code-15 power less the

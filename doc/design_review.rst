@@ -19,8 +19,8 @@ The corners work and the drawn driver and stage (main at 8f0c8e7) were read agai
 review, by three reviewers: one on the RF path and casc_bias, one on calibration and the sequence,
 and one on whether every figure can fail. They read the netlists, the layout, the benches, the
 measurement code and the raw files of a sign-off rerun on a clean clone, and worked cases by hand.
-D13 also rests on one timing comparison of two extracted netlists. D4, D6 and D12 stay
-open and are named so, each with its item in ``signoff/pending``.
+D13 also rests on one timing comparison of two extracted netlists. D4 and D12 stay open
+and are named so, each with its item in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -79,10 +79,14 @@ open and are named so, each with its item in ``signoff/pending``.
      - row ``calibrated_power_rewake`` at tt, slow and fast (calib bench with the hold nodes
        started at 0.65 V and the real timing of the first strobe)
    * - D6
-     - A rate change while the divider runs can lock its Johnson ring in an invalid state.
+     - A rate change while the divider runs can lock its Johnson ring in an invalid state (three
+       pulses every 20 periods after a change from 0.75 to 0.3 Mb/s).
      - medium
-     - Open.
-     - pending ``divider_rate_change``
+     - Stages 4 and 5 of the ring take correction terms that no valid state triggers. Every state
+       reaches the cycle of the selected tap within 21 reference periods, and within 16 after a
+       change from a running rate (``failures.rst``).
+     - divider bench (``rate_change_errors``: 0.75 to 0.3 and 0.75 to 3 Mb/s while running),
+       ``tests/test_divider_ring.py``; row ``divider_rate_change``
    * - D7
      - The calibrated power averaged each pulse from 40 ns after its edge, and the pulse against
        continuous wave was printed only when the last trial ran the final code.

@@ -69,6 +69,57 @@ Divider: early clocking after div_run
 - Fix: div_run passes a long-channel delay of 1.6 to 1.7 ns inside ``rz_divider``, and the divider bench
   raises div_run 0.3 ns after a reference edge to show it.
 
+Divider locked after a rate change
+----------------------------------
+
+- Found in the design review by working the ring by hand (D6), then seen in the divider bench once it
+  changed rate while running: with the plain Johnson ring, divider 5 switched from 0.75 to 0.3 Mb/s
+  between its sixth and seventh ring edges pulsed at 2.69 and 3.69 us, six periods apart, and the ring
+  held no state of the 20-period cycle in any of the ten periods read after the allowance
+  (``rate_change_errors`` 11 at tt, 1.2 and 1.08 V, ``signoff sim signoff/harko.toml divider --corner
+  tt`` on the working tree of this change with the former ``rz_divider``).
+- Cause: rate only picks the tap. The stages past the old tap hold a delayed copy of the old count,
+  so closing the ring at stage 10 can take in a pattern with three runs of ones, and a Johnson ring
+  keeps any pattern it holds (here three pulses every 20 periods). Every change to a slower rate can lock
+  this way except 3 to 1.5 Mb/s, while changes to a faster rate settle by themselves.
+- Fix: stages 4 and 5 take an AND of their neighbour and a NAND of two ring outputs
+  (``tspc_dff_and``, a cell of its own). In Johnson terms stage 4 clears a one with zeros on both
+  sides and stage 5 fills a run of three zeros or fewer with ones on both sides. No valid state holds
+  either pattern, so the four ratios count as before. The bit-level check of the ring
+  (``tests/test_divider_ring.py``) finds every one of the 1024 states in the cycle of its tap within
+  21 reference periods, and within 16 after a change from a running rate. The divider bench gives
+  ``rate_change_errors`` 0 with the fix at tt, slow and fast, 1.08 V included (``signoff sim
+  signoff/harko.toml divider`` at each corner, working tree of this change).
+
+Divider operating point lost with the correction terms
+------------------------------------------------------
+
+- Seen in the divider bench at slow with the first cut of the correction: gmin stepping, source
+  stepping and the transient operating point all failed, and ngspice stopped at the first time point
+  with every node of the divider at nan. The operating point of the bench alone failed the same way
+  at reltol 1e-5 and at 1e-3, and so did that of one divider on its own at ss, -40 C.
+- Cause: not traced. It needs stage 4's correction term to come from its own output through the
+  NAND gate and to sit at the bottom of the input stack. With that input tied high, or with the NAND
+  fed from stage 6 instead of stage 4, the operating point converged (neither is a fix).
+- Fix: the correction term is the upper device of the stack in ``tspc_dff_and`` and the ring
+  neighbour the lower one. One divider then converges at tt, ss and ff, -40 and 85 C, the
+  operating points of the channel, pulse and average benches at slow (pulse also at fast) converge
+  with it, and the divider bench runs at every corner.
+
+Standby current rose with the correction terms
+----------------------------------------------
+
+- Seen in the standby bench at fast with the correction in minimum-length devices: the core's
+  current with en low rose from 0.4162 to 0.4180 uA, and ``ioff_ua`` from 1.2933 to 1.2943 uA
+  (``signoff sim signoff/harko.toml standby --corner fast``, before and with the correction).
+- Cause: in reset both PMOS of the NAND that feeds stage 4 and the PMOS of stage 5's correction
+  input are off with the whole supply across them. A 0.15 um PMOS leaks 0.70 nA at ff, 85 C.
+- Fix: those PMOS are 0.5 um long (0.12 nA each). With only them long the bench still gave
+  1.2935 uA, so the other input PMOS of ``tspc_dff_and``, which stage 5 also holds off in reset, is
+  0.5 um long as well. One divider in reset at ff, 1.32 V, 85 C now draws 70.08 nA against 70.33 nA
+  before the correction (operating point of the cell alone), and the standby bench gives 1.2925 uA
+  (core 0.4158 uA, same command, working tree of this change).
+
 Detector too slow upward
 ------------------------
 

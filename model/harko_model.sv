@@ -75,31 +75,38 @@ module harko_model (
 
     // DIVIDER
     // rate 00, 01, 10 and 11 feed back ring stage 1, 2, 4 and 10, so the ring divides by 2, 4, 8 and 20.
-    int ratio;
+    int tap;
 
     always_comb begin
         case (rate)
-            2'b00:   ratio = 2;
-            2'b01:   ratio = 4;
-            2'b10:   ratio = 8;
-            default: ratio = 20;
+            2'b00:   tap = 1;
+            2'b01:   tap = 2;
+            2'b10:   tap = 4;
+            default: tap = 10;
         endcase
     end
 
     logic run;   // div_run through the latch that is transparent while clk is low
     logic gclk;
-    int   state;
 
-    // The ring only picks its tap from rate, so a rate change while it runs can leave it in an
-    // invalid state. The model counts on regardless and reports the change.
+    // The ring is held in Johnson terms (even stages read inverted), so reset is all zeros and
+    // bit_clk is the state with a one in stage 1 and a zero in stage 2. Stages 4 and 5 carry the
+    // circuit's correction terms, so a rate change while the ring runs settles as it does there.
+    bit [10:1] ring;
+
+    function automatic bit [10:1] ring_step(input bit [10:1] now, input int feedback);
+        bit [10:1] next;
+        next[1] = !now[feedback];
+        for (int stage = 2; stage <= 10; stage++) next[stage] = now[stage - 1];
+        if (!now[2] && now[3] && !now[4]) next[4] = 1'b0;
+        if (now[1] && !now[4] && now[5])  next[5] = 1'b1;
+        return next;
+    endfunction
+
+    // Benches whose figures belong to one rate check that they held it while the divider ran.
     int rate_changes_running = 0;
 
-    always @(rate) begin
-        if (run === 1'b1) begin
-            rate_changes_running++;
-            $error("rate changed to %b while the divider runs", rate);
-        end
-    end
+    always @(rate) if (run === 1'b1) rate_changes_running++;
 
     always_latch if (!clk) run = div_run;
 
@@ -109,8 +116,8 @@ module harko_model (
     // until clk falls. Its outputs move 0.1 ns after the edge, when data_retimed has been reset,
     // so that step gives no pulse here. The circuit's order of the two is not modelled.
     always @(posedge gclk or negedge run) begin
-        if (!run) state <= 0;
-        else      state <= #0.1 (state >= ratio - 1) ? 0 : state + 1;
+        if (!run) ring <= '0;
+        else      ring <= #0.1 ring_step(ring, tap);
     end
 
     // data is retimed on the falling edge before its slot
@@ -121,7 +128,7 @@ module harko_model (
         else          data_retimed <= data;
     end
 
-    assign bit_clk = run && state == 1;
+    assign bit_clk = run && ring[1] && !ring[2];
     assign pulse   = bit_clk && data_retimed;
 
     // OUTPUT

@@ -171,7 +171,7 @@ configuration on every core, with the two drawn cells' configurations beside it 
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one block a file: `tspc_dff`, `rz_divider`, `pa_driver`, `pa_unit`, `pa_stage`, `casc_bias`, `pa_match`, `pa_inductor`, `cal_bias`, `peak_detector`, `replica`, `strongarm`, `harko_analog` (the core without its divider) and `harko_core` |
+| `cells/` | one block a file: `tspc_dff`, `tspc_dff_and` (the AND-input flip-flop of the ring), `rz_divider`, `pa_driver`, `pa_unit`, `pa_stage`, `casc_bias`, `pa_match`, `pa_inductor`, `cal_bias`, `peak_detector`, `replica`, `strongarm`, `harko_analog` (the core without its divider) and `harko_core` |
 | `layout/` | the Magic Tcl scripts of the drawn driver and stage, and the KLayout scripts for the resistor layers and the plots |
 | `rtl/` | `harko_cal.sv`, the calibration logic |
 | `model/` | the real-number model around harko_cal, its top for the model bench, the logic bench and the reset test |
