@@ -98,10 +98,11 @@ xcomp_load comp_out_b comp_out vbench 0 sg13g2_inv_1   $ the logic's input bridg
 * The detector less the replica over the 13.5 ns before each strobe is printed as that decision's
 * margin.
 *
-* A run stops 10 ns after the strobe when the StrongARM's outputs are at the rails and comp_out
+* A run stops 20 ns after the strobe when the StrongARM's outputs are at the rails and comp_out
 * reads the same way, because the latch then holds their decision and nothing changes it before
 * the read while comp_clk stays high. Any other run is simulated again up to the read, and fails
-* if the comparator has not decided there.
+* if the comparator has not decided there. With the 16 um2 input pair the losing output takes
+* more than 10 ns to reach the rail, so a stop at 10 ns ran every decision twice.
 *
 * The second preset runs when the margin is within 10 mV (six times the comparator's offset
 * sigma) or when the first run had not decided at the early stop. Outside that band a decided run
@@ -156,8 +157,8 @@ while pass < passes
     if held = 1
       let strobe = cal_time + 1.5*period
     end
-    let t_stop = strobe + 10n
-    let t_probe = strobe + 9.9n
+    let t_stop = strobe + 20n
+    let t_probe = strobe + 19.9n
     let t_from = strobe - 13.8n
     let t_to = strobe - 0.3n
     let t_read_stop = strobe + 83.4n
@@ -256,7 +257,7 @@ while pass < passes
       end
       let early = decided
       if decided = 0
-        echo not latched 10 ns after the strobe at trial $&trial, case $&case: run on to the read
+        echo not latched 20 ns after the strobe at trial $&trial, case $&case: run on to the read
         reset
         tran 70p $&t_read_stop 0 70p
         let transients = transients + 1

@@ -221,7 +221,7 @@ while the comparator reads 0. Each decision is a transient from the operating po
 code, with the comparator strobed at 80 ns. The logic reads comp_out at the next rising reference
 edge, 83.3 ns later.
 
-- The first run of a decision starts with the NOR latch at 0. It stops 10 ns after the strobe when
+- The first run of a decision starts with the NOR latch at 0. It stops 20 ns after the strobe when
   both StrongARM outputs are at the rails and comp_out reads the same way, because the latch then
   holds their decision and nothing can change it before the read while comp_clk stays high. Any
   other run is simulated again up to the read, and a comparator that has not decided there fails
@@ -341,10 +341,14 @@ of the three rows were 74 CPU-minutes of the sign-off. We cut it as follows:
 - The strobe moved from 100 to 80 ns, the limit of ``detector_settle_up``. From the operating point
   the detector rises monotonically, and at 80 ns it is about 1.4 mV short of its level after 120 ns.
 - The early stop moved from 15 to 10 ns after the strobe. The comparator decides within 5.2 ns at
-  1 mV at every corner (``comparator_decision``).
+  1 mV at every corner (``comparator_decision``). With the 16 um2 input pair of D11 the losing
+  output took more than 10 ns to reach its rail, so in the ``.ci/run`` of e1e2da9 every decision
+  ran on to the read: 16 transients a sample instead of 4 to 6, and 269 CPU-minutes for the bench.
+  The stop is now 20 ns after the strobe. A tt and a slow sample of that run, rerun with
+  ``ngspice -b run.sp`` with the later stop, took 5 transients each and chose the same code.
 - The second preset runs only where it could change the reading (see Ties), and the power comes from
   a trial's own run instead of a last transient. A sample without a tie is now four to six
-  transients of 90 ns.
+  transients of 100 ns.
 - Steps are at most 70 ps instead of 100 ps. This costs about 25 % more steps a nanosecond and
   removes an error of the detector's reading larger than the one that the earlier strobe adds.
 

@@ -165,13 +165,8 @@ codes. All transistor benches calibrate to -4 dBm. The other targets are served 
 Results
 -------
 
-Every transistor figure below is from ``signoff run signoff/harko.toml`` in ``.ci/run`` on a clean
-clone of commit c29ec57 with an empty HOME. The model's figures are from ``signoff sim
-signoff/harko.toml model --corner tt,slow,fast`` on the tree of commit dd55bd7, whose model bench
-reads the comparator's offset from a fixed-seed mismatch sample (the model bench of c29ec57 could
-not decide that offset at slow). The detector trip and the comparator's figures are from
-``signoff sim signoff/harko.toml comparator comparator_offset detector`` at each corner on the tree
-that widened the comparator's input pair (``calibration.rst``). The corners are tt (27 C, 1.2 V), slow (ss, 1.08 V, -40 C,
+Every figure below is from ``signoff run signoff/harko.toml`` in ``.ci/run`` on a clean clone of
+commit e1e2da9 with an empty HOME, the model's figures included. The corners are tt (27 C, 1.2 V), slow (ss, 1.08 V, -40 C,
 passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs). Min and max are over the three corners
 unless a row names its own. The driver and the stage are simulated from their own capacitance
 extraction in every transistor bench (the extracted view). Every other block is schematic.
@@ -189,22 +184,22 @@ extraction in every transistor bench (the extracted view). Every other block is 
      - View
    * - Output power, code 15, always on
      - >= -1
-     - -0.30
-     - 2.34
-     - 2.42
+     - 1.38
+     - 2.51
+     - 2.51
      - dBm
      - extracted
    * - Drain efficiency, code 15
      - >= 20
-     - 29.5
-     - 35.1
-     - 35.1 (tt)
+     - 28.6
+     - 35.8
+     - 36.1
      - %
      - extracted
    * - Power span, code 1 to 15
      - >= 18
      -
-     - 21.6
+     - 21.5
      -
      - dB
      - extracted
@@ -218,57 +213,57 @@ extraction in every transistor bench (the extracted view). Every other block is 
    * - Largest LV and HV device voltage
      - 1.5, 3.0
      -
-     - 1.31, 2.26
-     - 1.43, 2.51
+     - 1.31, 2.18
+     - 1.43, 2.25
      - V
      - extracted
    * - Enable to first pulse
      - <= 2000
-     - 1674.6
-     - 1686.6
-     - 1695.4
+     - 1670.4
+     - 1672.5
+     - 1677.8
      - ns
      - extracted, logic in d_cosim
    * - Power after calibration to -4 dBm (channel)
      - -5.5 to -2.5
-     - -4.08
-     - -4.08
-     - -3.99
+     - -4.17
+     - -4.03
+     - -3.82
      - dBm
      - extracted
    * - Calibrated code (channel)
      -
      - 6
      - 6
-     - 9 (slow)
+     - 7 (slow, fast)
      -
      - extracted
    * - Pulse mean over the continuous wave
      - -0.1 to 0.1
-     - 0.01
-     - 0.23
-     - 0.48
+     - -0.038
+     - 0.043
+     - 0.078
      - dB
-     - extracted, missed (pending)
+     - extracted
    * - Power after calibration, 20 mismatch samples at each corner
      - -5.5 to -2.5
-     - -4.77 (fast)
+     - -4.84 (tt)
      -
-     - -3.20 (slow)
+     - -3.13 (slow)
      - dBm
      - extracted, mismatch samples
    * - Power after a second wake-up
      - -5.5 to -2.5
-     - -4.43
-     - -4.32
-     - -3.29
+     - -4.19
+     - -4.08
+     - -3.85
      - dBm
      - extracted
    * - Detector trip at -4 dBm
      - 212.4 to 220
-     - 214.1
-     - 215.9
-     - 217.9
+     - 215.0
+     - 215.3
+     - 219.0
      - mV
      - extracted
    * - Comparator offset sigma, 200 samples at tt (0.30 V), 50 at slow (0.23 V) and fast (0.38 V)
@@ -287,102 +282,100 @@ extraction in every transistor bench (the extracted view). Every other block is 
      - schematic
    * - Energy of one pulse, code 15, after a long gap
      -
-     - 671
-     - 1012
-     - 1219
+     - 741
+     - 1011
+     - 1151
      - pJ
      - extracted
    * - Idle power between pulses, en high (pulse bench)
      -
      - 10.9
-     - 14.5
+     - 14.6
      - 16.9
      - uW
      - extracted
    * - Average supply power, 3 Mb/s, 1010, code 15
      - <= 2
      -
-     - 1.49
+     - 1.48
      -
      - mW
      - extracted
    * - Envelope rise, 10 to 90 %
      - <= 10
-     - 3.90
-     - 5.05
-     - 6.61
+     - 4.58
+     - 5.79
+     - 9.37
      - ns
      - extracted
    * - Supply current with en low, fast, 85 C
      - <= 2
      -
      -
-     - 1.29
+     - 1.30
      - uA
      - schematic core and synthesised logic
    * - vcasc 20 ns after a pulse start
      - <= 0.5
-     - 0.11
-     - 3.16
-     - 7.19
+     - 0.053
+     - 0.061
+     - 0.70
      - %
      - extracted, missed (pending)
    * - 0.3 Mb/s over 3 Mb/s, 1010, code 15
      - <= 13
      - 10.88
      - 10.88
-     - 10.98
+     - 11.14
      - %
      - model
    * - The same at the calibrated code
      -
-     - 11.28
-     - 11.61
+     - 11.52
      - 11.62
+     - 11.86
      - %
      - model
    * - Model code-15 power less the transistors'
      - -0.5 to 0.5
-     - -0.29
-     - 0.21
-     - 0.21
+     - 0.04
+     - 0.24
+     - 0.24
      - dB
      - model
    * - Supply power, 400 random bits, -4 dBm, at 3, 1.5, 0.75, 0.3 Mb/s
      -
-     - 751, 388, 210, 89
-     - 804, 417, 227, 98
-     - 987, 512, 278, 121
+     - 631, 327, 177, 77
+     - 801, 416, 226, 98
+     - 1056, 550, 300, 132
      - uW
      - model
    * - Power after calibration to -10, -7, -4 dBm
      -
-     - -10.56, -7.65, -4.35
-     - -9.90, -7.55, -4.30
-     - -10.03, -7.35, -3.51
+     - -11.03, -6.90, -4.27
+     - -9.69, -7.34, -4.09
+     - -10.73, -8.34, -3.81
      - dBm
      - model
    * - Logic bench failures, reset-test unknown outputs
      - 0, 0
      -
-     - 0 of 3612 checks, 0 of 250 samples
+     - 0 of 3656 checks, 0 of 250 samples
      -
      -
      - RTL in the model
    * - Flow violations (routing DRC, DRC, antennas), worst slack
      - 0, >= 0
      -
-     - 0, 0.116 (hold at fast)
+     - 0, 0.116
      -
      - ns
      - harko_cal, routed
 
 In the two model rows with four and three figures, the Min, Typ and Max columns hold the slow, tt
 and fast corners in that order. The model's power after calibration
-reads a continuous wave, so it sits 0.2 to 0.5 dB under the transistor channel's pulse mean
-(pulse_vs_cw). In the model the slow corner ends on code 10 at -4 dBm where the channel ends on
-code 9, because the model's detector trip there (215.7 mV, ideal sine) and its comparator sample
-differ from the channel's own.
+reads a continuous wave, as the calibration's trials do. At -4 dBm the model ends on codes 6, 7
+and 7 at tt, slow and fast, the same codes as the transistor channel.
 
 The flow's KLayout DRC also finds 13 whole-die density and fill errors, which are printed apart
 (``drc_density``) and stay open until the macro sits in a chip with its fill (pending
@@ -399,16 +392,16 @@ The calibration sequence of the channel at tt: envelope, code and the comparator
 
 .. image:: datasheet/pulse.png
 
-A data pulse's envelope after a gap of 1.16 us, code 15 (pulse bench). At fast and tt each pulse
-starts over its settled level (pending ``pulse_vs_cw``, design review D1).
+A data pulse's envelope after a gap of 1.16 us, code 15 (pulse bench). Each pulse settles within
+1 dB in 6.4 to 12.0 ns of its edge (design review D1 for the overshoot that it had before).
 
 .. image:: datasheet/supply_vs_rate.png
 
 Supply power against data rate: the model at each corner, with random data after calibration to
 -4 dBm and with 1010 at code 15, and the transistors' average bench at tt.
 
-The plots are drawn by ``python3 -m harko.plot_datasheet build/signoff/harko/spec doc/datasheet
-MODEL_SPEC`` from the runs named above (the model's folder given apart).
+The plots are drawn by ``python3 -m harko.plot_datasheet build/signoff/harko/spec doc/datasheet``
+from the runs named above.
 
 Model
 -----

@@ -571,3 +571,15 @@ Comparator offset over its row at fast
   1.25, 1.12 and 1.59 mV at slow, tt and fast (``calibration.rst``). The wider pair alone left
   slow samples undecided near their trip 9 ns after the strobe, so the wider NMOS speeds the
   regeneration and the offset bench reads a step still undecided at 9 ns again at 40 ns.
+
+Idle power of the divider and logic at fast after the ring correction
+---------------------------------------------------------------------
+
+- Seen in the model bench of the ``.ci/run`` of e1e2da9: ``idle_logic_uw`` (the divider and the
+  synthesised harko_cal in RUN at 0.3 Mb/s, model idle deck) is 0.86, 0.63 and 6.16 uW at tt, slow
+  and fast, against 0.86, 0.63 and 2.14 uW before the self-correcting ring. The model's idle power
+  at fast is 22.0 uW (18.0 uW before), inside the 32 uW of the plan, and rate_scaling reads
+  11.14 % at fast against 13 %.
+- Cause: not traced. The divider bench's own power at fast moved only from 1.15 to 1.16 uW, so the
+  4 uW appear only with the model's idle deck.
+- Fix: none yet.

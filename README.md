@@ -42,13 +42,8 @@ The quiet bench stayed stable with 10 ohm between them and with the two bonds co
 
 ## Results
 
-Figures from `signoff run signoff/harko.toml` in `.ci/run` on a clean clone of commit c29ec57, with
-an empty HOME, except the model's rows, which are from `signoff sim signoff/harko.toml model --corner
-tt,slow,fast` on the tree of commit dd55bd7 (the model bench of c29ec57 stopped at slow on the
-comparator's offset, and dd55bd7 reads it from a fixed-seed mismatch sample). The comparator and detector rows
-are from `signoff sim signoff/harko.toml comparator comparator_offset detector` at each corner on
-the tree that widened the comparator's input pair, whose offset missed at fast before
-(`doc/calibration.rst`). The driver and the stage are drawn and simulated from the project's own
+Figures from `signoff run signoff/harko.toml` in `.ci/run` on a clean clone of commit e1e2da9, with
+an empty HOME. The driver and the stage are drawn and simulated from the project's own
 capacitance extraction (`layout/extract.tcl`, parallel fingers merged) in every bench that holds
 them, with the array's drain and ground paths carried as 0.11 and 0.1 ohm. Every other block is
 schematic with junction areas and estimated wire loads. The typical value is at tt, the worst is
@@ -56,40 +51,41 @@ over the corners that the row names (tt, slow and fast unless said).
 
 | Row | Figure | Limit | Typical | Worst (corner) | View, status |
 |---|---|---|---|---|---|
-| pout_code15 | output power at code 15, always on | at least -1 dBm | 2.34 dBm | -0.30 dBm (slow) | extracted, met |
-| drain_efficiency | output power over the stage's supply power, code 15 | at least 20 % | 35.1 % | 29.5 % (slow) | extracted, met |
+| pout_code15 | output power at code 15, always on | at least -1 dBm | 2.51 dBm | 1.38 dBm (slow) | extracted, met |
+| drain_efficiency | output power over the stage's supply power, code 15 | at least 20 % | 35.8 % | 28.6 % (fast) | extracted, met |
 | rating_lv | largest voltage across any LV device, codes 15 and 1, turn-off included | at most 1.5 V | 1.31 V | 1.43 V (fast) | extracted, met |
-| rating_hv, rating_hv_soa | largest voltage across any HV device | at most 3.3 V and 3.0 V | 2.26 V | 2.51 V (fast) | extracted, met |
-| power_span | code 15 over code 1 | at least 18 dB | 21.6 dB | 21.6 dB (tt) | extracted, met |
+| rating_hv, rating_hv_soa | largest voltage across any HV device | at most 3.3 V and 3.0 V | 2.18 V | 2.25 V (fast) | extracted, met |
+| power_span | code 15 over code 1 | at least 18 dB | 21.5 dB | 21.5 dB (tt) | extracted, met |
 | channel_typical, channel | bits of 1010 at 3 Mb/s sent wrongly after calibration | 0 | 0 | 0 | extracted, met |
-| calibrated_power | mean power over each data pulse from 10 ns after its bit_clk edge, after calibration to -4 dBm | -5.5 to -2.5 dBm | -4.08 dBm | -4.08 dBm (tt), -3.99 dBm (fast) | extracted, met |
-| pulse_vs_cw | that mean over the settled power of the trial that last ran the final code | -0.1 to 0.1 dB | +0.23 dB | +0.48 dB (fast), +0.01 dB (slow) | extracted, missed (pending) |
-| enable_to_pulse, enable_margin | enable to the first pulse | at most 2000 ns, and 1833 ns to keep one period clear | 1687 ns | 1695 ns (fast) | extracted, met |
-| calibrated_power_mismatch | the search alone (calib bench), 20 mismatch samples at tt | -5.5 to -2.5 dBm | | -4.66 to -3.32 dBm | extracted, met |
-| calibrated_power_mismatch_slow | the same at slow | -5.5 to -2.5 dBm | | -4.07 to -3.20 dBm | extracted, met |
-| calibrated_power_mismatch_fast | the same at fast | -5.5 to -2.5 dBm | | -4.77 to -3.37 dBm | extracted, met |
-| calibrated_power_rewake | the search from a second wake-up, hold nodes left at 0.65 V | -5.5 to -2.5 dBm | -4.32 dBm | -4.43 dBm (fast), -3.29 dBm (slow) | extracted, met |
-| detector_trip | rf_out amplitude at the trip | 212.4 to 220 mV | 215.9 mV | 217.9 mV (slow) | extracted, met |
-| detector_ripple, detector_settle_up, detector_settle_down | detector ripple at the trip, settling after a code step | at most 2 mV, 80 ns, 250 ns | 1.63 mV, 60.6 ns, 215.8 ns | 1.63 mV (tt), 62.7 ns (slow), 220.1 ns (slow) | extracted, met |
+| calibrated_power | mean power over each data pulse from 10 ns after its bit_clk edge, after calibration to -4 dBm | -5.5 to -2.5 dBm | -4.03 dBm | -4.17 dBm (slow), -3.82 dBm (fast) | extracted, met |
+| pulse_vs_cw | that mean over the settled power of the trial that last ran the final code | -0.1 to 0.1 dB | +0.043 dB | +0.078 dB (fast), -0.038 dB (slow) | extracted, met |
+| enable_to_pulse, enable_margin | enable to the first pulse | at most 2000 ns, and 1833 ns to keep one period clear | 1673 ns | 1678 ns (slow) | extracted, met |
+| calibrated_power_mismatch | the search alone (calib bench), 20 mismatch samples at tt | -5.5 to -2.5 dBm | | -4.84 to -3.43 dBm | extracted, met |
+| calibrated_power_mismatch_slow | the same at slow | -5.5 to -2.5 dBm | | -4.36 to -3.13 dBm | extracted, met |
+| calibrated_power_mismatch_fast | the same at fast | -5.5 to -2.5 dBm | | -4.47 to -3.46 dBm | extracted, met |
+| calibrated_power_rewake | the search from a second wake-up, hold nodes left at 0.65 V | -5.5 to -2.5 dBm | -4.08 dBm | -4.19 dBm (slow), -3.85 dBm (fast) | extracted, met |
+| detector_trip | rf_out amplitude at the trip | 212.4 to 220 mV | 215.3 mV | 219.0 mV (slow) | extracted, met |
+| detector_ripple, detector_settle_up, detector_settle_down | detector ripple at the trip, settling after a code step | at most 2 mV, 80 ns, 250 ns | 1.44 mV, 60.5 ns, 218.0 ns | 1.92 mV (fast), 69.4 ns (slow), 221.1 ns (fast) | extracted, met |
 | comparator_offset, comparator_offset_slow, comparator_offset_fast | offset sigma at the trip's common mode, 200 samples at tt (0.30 V), 50 at slow (0.23 V) and fast (0.38 V) | at most 2 mV | 1.12 mV | 1.59 mV (fast), 1.25 mV (slow) | schematic, met |
 | comparator_decision | decision time at 1 mV | at most 10 ns | 4.42 ns | 6.50 ns (slow) | schematic, met |
-| code_step | power step between the codes around -4 dBm | at most 1.4 dB | 1.23 dB | 1.25 dB (fast) | extracted, met |
-| average_power_3m | supply power at 3 Mb/s, 1010, code 15, tt | at most 2 mW | 1.49 mW | | extracted, met |
-| driver_startup | dead bias node to 1 dB of settled power | at most 150 ns | 19.9 ns | 29.7 ns (fast) | extracted, met |
-| pulse_startup | pulse edge to 1 dB of settled power after a long gap | at most 30 ns | 13.7 ns | 25.9 ns (fast) | extracted, met |
-| driver_stability, driver_stability_cold | output power on, kicked, no carrier, supplies and grounds through bonds | at most -40 dBm | -152.4 dBm | -146.8 dBm (fast); -169.2 dBm at fast, -40 C | extracted, met |
-| bypass_first_pulse | first pulse after a bypass wake-up, to 1 dB | at most 30 ns | 13.6 ns | | extracted, met |
-| vcasc_startup | en with a dead reservoir to vcasc settled | at most 150 ns | 41.2 ns | 56.4 ns (fast) | extracted, met |
-| vcasc_recovery | vcasc off its level 20 ns after a pulse start | at most 0.5 % | 3.16 % | 7.19 % (fast); 0.11 % at slow | extracted, missed (pending) |
-| vcasc_ringing | crossings of the level after a pulse start | at most 1 | 1 | 1 (tt, slow) | extracted, met |
+| code_step | power step between the codes around -4 dBm | at most 1.4 dB | 1.23 dB | 1.23 dB (tt) | extracted, met |
+| average_power_3m | supply power at 3 Mb/s, 1010, code 15, tt | at most 2 mW | 1.48 mW | | extracted, met |
+| driver_startup | dead bias node to 1 dB of settled power | at most 150 ns | 13.4 ns | 20.8 ns (slow) | extracted, met |
+| pulse_startup | pulse edge to 1 dB of settled power after a long gap | at most 30 ns | 7.2 ns | 12.0 ns (slow) | extracted, met |
+| driver_stability, driver_stability_cold | output power on, kicked, no carrier, supplies and grounds through bonds | at most -40 dBm | -145.7 dBm | -121.2 dBm (slow); -165.5 dBm at fast, -40 C | extracted, met |
+| bypass_first_pulse | first pulse after a bypass wake-up, to 1 dB | at most 30 ns | 8.1 ns | | extracted, met |
+| vcasc_startup | en with a dead reservoir to vcasc settled | at most 150 ns | 40.1 ns | 52.1 ns (fast) | extracted, met |
+| vcasc_recovery | vcasc off its level 20 ns after a pulse start | at most 0.5 % | 0.061 % | 0.70 % (slow); 0.053 % at fast | extracted, missed (pending) |
+| vcasc_ringing | crossings of the level after a pulse start | at most 1 | 1 | 1 (tt, fast) | extracted, met |
 | comparator_hold | decisions lost before the logic reads them | 0 | 0 | 0 | schematic, met |
 | divider_ratios, divider_ratios_fast_low | wrong period, width or first pulse over the four ratios | 0 | 0 | 0, also at fast with 1.08 V | schematic, met |
-| envelope_rise (stretch) | envelope 10-90 % rise | at most 10 ns | 5.0 ns | 6.6 ns (slow) | extracted, met |
-| standby_current (stretch) | supply current with enable low, fast, 85 C | at most 2 uA | | 1.29 uA (fast) | schematic core, synthesised harko_cal, met |
-| rate_scaling | supply power at 0.3 Mb/s over 3 Mb/s, 1010, code 15 | at most 13 % | 10.88 % | 10.98 % (slow) | model, met |
-| model_agreement | the model's code-15 power less the extracted transistors' | -0.5 to 0.5 dB | +0.21 dB | -0.29 dB (slow) | model, met |
-| logic_bench, logic_unknowns | failed checks of the logic bench around the model, unknown outputs after reset | 0, 0 | 0 of 3612, 0 of 250 samples | | RTL, met |
-| flow_violations, flow_slack | routing DRC, DRC and antennas of routed harko_cal, worst setup or hold slack at slow and fast with 5 % derate | 0, at least 0 ns | 0, 0.116 ns (hold at fast) | | stock OpenROAD flow, met |
+| divider_rate_change | wrong or missing pulses, and periods with the ring outside the new cycle, after a rate change while running | 0 | 0 | 0 | schematic, met |
+| envelope_rise (stretch) | envelope 10-90 % rise | at most 10 ns | 5.8 ns | 9.4 ns (slow) | extracted, met |
+| standby_current (stretch) | supply current with enable low, fast, 85 C | at most 2 uA | | 1.30 uA (fast) | schematic core, synthesised harko_cal, met |
+| rate_scaling | supply power at 0.3 Mb/s over 3 Mb/s, 1010, code 15 | at most 13 % | 10.88 % | 11.14 % (fast) | model, met |
+| model_agreement | the model's code-15 power less the extracted transistors' | -0.5 to 0.5 dB | +0.24 dB | +0.24 dB (tt) | model, met |
+| logic_bench, logic_unknowns | failed checks of the logic bench around the model, unknown outputs after reset | 0, 0 | 0 of 3656, 0 of 250 samples | | RTL, met |
+| flow_violations, flow_slack | routing DRC, DRC and antennas of routed harko_cal, worst setup or hold slack at slow and fast with 5 % derate | 0, at least 0 ns | 0, 0.116 ns | | stock OpenROAD flow, met |
 
 signoff prints "met on the schematic" for the rows of this configuration of kind models; the
 drawn cells in those benches are the extracted netlists, as its notes on the other cells show.
@@ -99,23 +95,22 @@ together (`doc/layout.rst`).
 The flow's 13 whole-die density and fill errors are printed apart and are not in the violations
 count (pending `flow_density`). The models configuration's two planted faults were run in the same
 `.ci/run`: the logic fault (bit 1 of the search on the wrong comparator sense) was caught by
-logic_bench with 46 failures. The casc_bias fault (its run gate on en) could not be judged there,
-because rate_scaling had no slow figure without it. In the `.ci/run` of f808a4c (the model rows as
-above, every figure of the transistor benches the same) it was caught by rate_scaling at 27.6 to
-34.8 %, and that run's last line for the models configuration was SIGNOFF OPEN.
+logic_bench with 46 failures, and the casc_bias fault (its run gate on en) by rate_scaling at 21.1
+to 34.4 %. That run's last line for the models configuration was SIGNOFF OPEN, with only
+vcasc_recovery at slow open.
 
 The drawn cells' own configurations signed off with SIGNOFF PASS in the same `.ci/run`: DRC clean,
 LVS matched, both planted faults caught (the layout fault, and the casc_bias fault on code-15
 power of the drawn stage), driver_startup of the drawn driver and code-15 power of the drawn stage
 met. Areas: pa_driver 2729.5 um2, pa_stage 9687.7 um2 (`doc/layout.rst`).
 
-Other figures of the same runs: the model takes 984, 652 and 1208 pJ a code-15 pulse and 14.5, 10.8 and
-18.0 uW of idle power at tt, slow and fast, the divider and the synthesised logic in RUN being 0.9,
-0.6 and 2.1 uW of it, and calibrates to -9.9, -7.5 and -4.3 dBm at tt for targets of -10, -7 and
--4 dBm (`doc/datasheet.rst`). The pulse bench gives 1012 pJ a pulse and 14.5 uW idle at tt (pulse bench, 10.9 to 16.9 uW
-over the corners), 0.61 mW of driver power while on at tt (carrier bench), casc_bias at 301 to
-319 uA while the stage is on and 9.1 to 10.5 uA between pulses (vcasc bench). The channel kept
-code 6 at tt and fast and 9 at slow. Every row still open is listed in `signoff/pending`, which
+Other figures of the same runs: the model takes 984, 721 and 1139 pJ a code-15 pulse and 14.5, 10.8 and
+22.0 uW of idle power at tt, slow and fast, the divider and the synthesised logic in RUN being 0.9,
+0.6 and 6.2 uW of it, and calibrates to -9.7, -7.3 and -4.1 dBm at tt for targets of -10, -7 and
+-4 dBm (`doc/datasheet.rst`). The pulse bench gives 1011 pJ a pulse and 14.6 uW idle at tt (10.9 to 16.9 uW
+over the corners), 0.61 mW of driver power while on at tt (carrier bench), casc_bias at 136 to
+434 uA while the stage is on and 9.1 to 10.5 uA between pulses (vcasc bench). The channel kept
+code 6 at tt and 7 at slow and fast. Every row still open is listed in `signoff/pending`, which
 CI prints.
 
 The crossings of process, supply, temperature and passives that the three corners leave out are
@@ -125,19 +120,17 @@ in `doc/crossings.rst`, run on earlier commits (named there): code-15 power at s
 ![Output power against code](doc/datasheet/power_vs_code.png)
 
 Output power against code (`doc/datasheet/power_vs_code.png`) is drawn by
-`python3 -m harko.plot_datasheet` from the carrier and detector runs of the `.ci/run` of c29ec57,
-with the model's fit from the model runs of dd55bd7. The older sweep of every code,
-`doc/power_vs_code.png`, is from `make code-sweep` on a clean clone of commit d605542, before the
-stage's ground and drain moved to the top metals.
+`python3 -m harko.plot_datasheet` from the carrier, detector and model runs of the `.ci/run` of
+e1e2da9. The older sweep of every code, `doc/power_vs_code.png`, is from `make code-sweep` on a
+clean clone of commit d605542, before the stage's ground and drain moved to the top metals.
 
 ![Channel at tt](doc/channel_tt.png)
 
 The channel plot (`doc/channel_tt.png`) is the channel run at tt of the `.ci/run` of commit
-08a3acd (the same circuits; the datasheet's `doc/datasheet/calibration.png` is the same plot from
-c29ec57), drawn by `python -m harko.plot_channel build/signoff/harko/spec/channel/tt
-doc/channel_tt.png` (`make channel` runs the bench and draws it). Each data pulse starts above its
-settled level: the mean over the pulse is 0.23 dB over the calibration's continuous wave at tt and
-0.48 dB at fast (pending row `pulse_vs_cw`).
+e1e2da9 (the datasheet's `doc/datasheet/calibration.png` is the same plot), drawn by `python -m
+harko.plot_channel build/signoff/harko/spec/channel/tt doc/channel_tt.png` (`make channel` runs
+the bench and draws it). Each data pulse settles within about 7 ns of its edge, and the mean over
+the pulse is 0.043 dB over the calibration's continuous wave at tt and 0.078 dB at fast.
 
 ## Sign-off
 
