@@ -541,3 +541,21 @@ was kept.
   pulse_vs_cw and bypass_first_pulse rows read. The decks keep trtol 1. The 20 ps run also shows
   that the deck's own 100 ps limit leaves the settling time 2.2 ns and the pulse power 0.04 dB
   from the finer run, well inside their rows.
+
+Sign-off of commit e1e2da9
+--------------------------
+
+``.ci/run`` on a clean clone of commit e1e2da9 with an empty HOME exited 0 and took 63.6 minutes,
+3774 s of it the sign-off. The models configuration's runs add up to 435.2 CPU-minutes, its
+planted faults to 13.1 and the drawn cells' runs to 5.2. The calib bench alone took 268.8 of them,
+195 to 501 s a run against 41 to 95 s in the run of c29ec57: with the comparator's 16 um2 input
+pair the losing output had not reached its rail 10 ns after the strobe, so every decision of every
+sample ran on to the read (16 transients a sample instead of 4 to 6, ``calibration.rst``). The
+comparator_offset bench grew from 10 to 15.2 CPU-minutes with the 100 samples of the two new rows,
+and the divider bench from 11.9 to 14.9 with its rate changes. The channel took 50.2 CPU-minutes
+(840 to 1297 s a run) and the rest of the benches moved by less than the spread between runs.
+Without calib the models configuration would have needed about 166 CPU-minutes.
+
+The calib bench now stops 20 ns after the strobe. The scheduling of ``signoff run`` was read from
+the run folders: the three channel runs and the first calib samples started first, so the
+longest runs are not left to the end.

@@ -177,52 +177,40 @@ configuration on every core, with the two drawn cells' configurations beside it 
 
 ## Bench times
 
-From `.ci/run` on a clean clone of commit c29ec57 on the design machine, 8 cores, with an empty
+From `.ci/run` on a clean clone of commit e1e2da9 on the design machine, 8 cores, with an empty
 HOME: the models configuration on all eight cores and the drawn cells' configurations beside it on
-two jobs each, every ngspice run on one thread (printed by `python3 -m harko.bench_times`, whose
-table of c29ec57 left the command benches out; the table below is the same script of dd55bd7 read
-on that run's folder). It exited 1, because the model bench stopped at slow and so its rows and the
-casc_bias fault had no figure. The whole `.ci/run` took 33.8 minutes and the sign-off 1989 s, over
-CI's aim of 30 minutes. The models configuration's runs add up to 222.8 CPU-minutes, its planted
-faults to 8.9 more and the drawn cells' runs to 3.1, 234.8 in all and about 237 with the flow's
-second core, over the budget of 200 (pending `ci_time`). The model's run at slow stopped after 106 s, where the
-other two took 236 s and about 230 s is expected.
+two jobs each, every ngspice run on one thread (printed by `python3 -m harko.bench_times`). It
+exited 0 and took 63.6 minutes, the sign-off 3774 s. The models configuration's runs add up to
+435.2 CPU-minutes, its planted faults (the model bench at three corners and the logic bench) to
+13.1 more and the drawn cells' runs to 5.2, far over the budget of 200 (pending `ci_time`).
 
 | Bench | Runs | Simulated time | Wall time a run (s) | All runs (CPU-min) |
 |---|---|---|---|---|
-| average | 1 | 2400 ns | 401 | 6.7 |
-| calib | 63 | set in the run, and 40 ns | 41 to 95 | 60.3 |
-| carrier | 3 | 300 ns | 139 to 150 | 7.2 |
-| channel | 3 | 2900 ns | 956 to 1408 | 56.1 |
-| code_step | 3 | 50 ns | 29 to 71 | 2.8 |
-| comparator | 3 | 2090 ns | 36 to 42 | 2.0 |
-| comparator_offset | 200 | 10 ns | 3 | 10.0 |
-| detector | 3 | 2415 ns | 230 to 268 | 12.7 |
-| divider | 4 | 3900 ns | 152 to 254 | 11.9 |
-| flow | 1 | command, 2 cores | 120 | 2.0 |
-| logic | 1 | command | under 1 | 0.0 |
-| model | 3 | command | 106 to 236 | 9.2 |
-| pulse | 3 | 1750 ns | 251 to 373 | 14.6 |
-| quiet | 4 | 200 ns | 45 to 49 | 3.1 |
-| standby | 1 | 1200 ns | 506 | 8.4 |
-| vcasc | 3 | 1800 ns | 223 to 236 | 11.6 |
+| average | 1 | 2400 ns | 378 to 378 | 6.3 |
+| calib | 63 | set in the run + set in the run + 40 ns | 195 to 501 | 268.8 |
+| carrier | 3 | 300 ns | 136 to 141 | 7.0 |
+| channel | 3 | 2900 ns | 840 to 1297 | 50.2 |
+| code_step | 3 | 50 ns | 59 to 70 | 3.2 |
+| comparator | 3 | 2090 ns | 31 to 31 | 1.6 |
+| comparator_offset | 300 | 10 ns + 41 ns | 3 to 4 | 15.2 |
+| detector | 3 | 2415 ns | 242 to 268 | 13.0 |
+| divider | 4 | 3900 ns | 161 to 363 | 14.9 |
+| flow | 1 | command | 94 to 94 | 1.6 |
+| logic | 1 | command | 0 to 0 | 0.0 |
+| model | 3 | command | 196 to 460 | 14.3 |
+| pulse | 3 | 1750 ns | 229 to 345 | 13.5 |
+| quiet | 4 | 200 ns | 46 to 49 | 3.1 |
+| standby | 1 | 1200 ns | 391 to 391 | 6.5 |
+| vcasc | 3 | 1800 ns | 233 to 244 | 12.0 |
 | vcasc_start | 3 | 200 ns | 24 to 25 | 1.2 |
-| wakeup | 3 | 200 ns | 59 to 62 | 3.0 |
-| fault casc_run_on_en: model | 3 | command | 107 to 213 | 8.9 |
-| fault comp_sense_bit1: logic | 1 | command | under 1 | 0.0 |
-| pa_stage: carrier | 3 | 51 ns | | 0.8 |
-| pa_driver: wakeup | 3 | 200 ns | | 2.3 |
-| all | 310 | | | 234.8 |
+| wakeup | 3 | 200 ns | 55 to 62 | 2.9 |
+| all | 405 | | | 435.2 |
 
-The `.ci/run` of f808a4c, the same circuits with the model bench complete at slow, exited 0 and took
-45.6 minutes, with a sign-off of 2688 s and 276.1 CPU-minutes in the models configuration's table,
-16.5 in its planted faults and 4.5 in the drawn cells'. Each transistor bench took 15 to 25 % longer
-there than in the run of c29ec57, on the same machine with nothing else running, and the model
-bench 233 to 564 s a run.
-
-Against the `.ci/run` of 4ba0890 (195.4 CPU-minutes), the model bench, its planted fault and the
-flow add about 22 CPU-minutes, and the standby bench, which now simulates the synthesised logic,
-about 4. The transistor benches whose circuits did not change took 5 to 12 % longer in this run.
+The calib bench took 268.8 CPU-minutes there, against 60.3 in the run of c29ec57, because the
+comparator's wider input pair had not brought its losing output to the rail 10 ns after the
+strobe, so every decision ran on to the read. The bench now stops 20 ns after the strobe, which
+brought a tt and a slow sample of that run back from 16 to 5 transients with the same code
+(`doc/calibration.rst`, `doc/bench_times.rst`).
 
 ## Packages
 
