@@ -559,3 +559,11 @@ Without calib the models configuration would have needed about 166 CPU-minutes.
 The calib bench now stops 20 ns after the strobe. The scheduling of ``signoff run`` was read from
 the run folders: the three channel runs and the first calib samples started first, so the
 longest runs are not left to the end.
+
+``.ci/run`` on a clean clone of commit 167c739, with the calib bench stopping 20 ns after the
+strobe, exited 0 and took 37.4 minutes, 2200 s of it the sign-off, with every figure of the models
+configuration as in the run of e1e2da9. calib took 65.0 CPU-minutes (45 to 130 s a run, 4 or 5
+transients a sample), the models configuration 225.2, its planted faults 13.1 and the drawn cells
+about 5. The longest run was a channel run of 1229 s, just over the budget's 20 minutes a run.
+Against the run of c29ec57 (234.8) the two new comparator rows add about 7 CPU-minutes and the
+divider's rate changes about 1.5.

@@ -177,40 +177,41 @@ configuration on every core, with the two drawn cells' configurations beside it 
 
 ## Bench times
 
-From `.ci/run` on a clean clone of commit e1e2da9 on the design machine, 8 cores, with an empty
+From `.ci/run` on a clean clone of commit 167c739 on the design machine, 8 cores, with an empty
 HOME: the models configuration on all eight cores and the drawn cells' configurations beside it on
 two jobs each, every ngspice run on one thread (printed by `python3 -m harko.bench_times`). It
-exited 0 and took 63.6 minutes, the sign-off 3774 s. The models configuration's runs add up to
-435.2 CPU-minutes, its planted faults (the model bench at three corners and the logic bench) to
-13.1 more and the drawn cells' runs to 5.2, far over the budget of 200 (pending `ci_time`).
+exited 0 and took 37.4 minutes, the sign-off 2200 s. Every figure of the models configuration was
+the same as in the run of e1e2da9 that the results above come from. The models configuration's
+runs add up to 225.2 CPU-minutes, its planted faults (the model bench at three corners and the
+logic bench) to 13.1 more and the drawn cells' runs to about 5, about 243 in all, over CI's aim of
+30 minutes and the budget of 200 (pending `ci_time`).
 
 | Bench | Runs | Simulated time | Wall time a run (s) | All runs (CPU-min) |
 |---|---|---|---|---|
-| average | 1 | 2400 ns | 378 to 378 | 6.3 |
-| calib | 63 | set in the run + set in the run + 40 ns | 195 to 501 | 268.8 |
-| carrier | 3 | 300 ns | 136 to 141 | 7.0 |
-| channel | 3 | 2900 ns | 840 to 1297 | 50.2 |
-| code_step | 3 | 50 ns | 59 to 70 | 3.2 |
-| comparator | 3 | 2090 ns | 31 to 31 | 1.6 |
-| comparator_offset | 300 | 10 ns + 41 ns | 3 to 4 | 15.2 |
-| detector | 3 | 2415 ns | 242 to 268 | 13.0 |
-| divider | 4 | 3900 ns | 161 to 363 | 14.9 |
-| flow | 1 | command | 94 to 94 | 1.6 |
+| average | 1 | 2400 ns | 350 to 350 | 5.8 |
+| calib | 63 | set in the run + set in the run + 40 ns | 45 to 130 | 65.0 |
+| carrier | 3 | 300 ns | 143 to 144 | 7.2 |
+| channel | 3 | 2900 ns | 823 to 1229 | 48.2 |
+| code_step | 3 | 50 ns | 54 to 71 | 3.0 |
+| comparator | 3 | 2090 ns | 31 to 33 | 1.6 |
+| comparator_offset | 300 | 10 ns + 41 ns | 3 to 6 | 17.5 |
+| detector | 3 | 2415 ns | 223 to 242 | 11.7 |
+| divider | 4 | 3900 ns | 156 to 308 | 13.3 |
+| flow | 1 | command | 89 to 89 | 1.5 |
 | logic | 1 | command | 0 to 0 | 0.0 |
-| model | 3 | command | 196 to 460 | 14.3 |
-| pulse | 3 | 1750 ns | 229 to 345 | 13.5 |
-| quiet | 4 | 200 ns | 46 to 49 | 3.1 |
-| standby | 1 | 1200 ns | 391 to 391 | 6.5 |
-| vcasc | 3 | 1800 ns | 233 to 244 | 12.0 |
-| vcasc_start | 3 | 200 ns | 24 to 25 | 1.2 |
-| wakeup | 3 | 200 ns | 55 to 62 | 2.9 |
-| all | 405 | | | 435.2 |
+| model | 3 | command | 182 to 432 | 13.3 |
+| pulse | 3 | 1750 ns | 215 to 314 | 12.5 |
+| quiet | 4 | 200 ns | 44 to 46 | 3.0 |
+| standby | 1 | 1200 ns | 349 to 349 | 5.8 |
+| vcasc | 3 | 1800 ns | 225 to 235 | 11.6 |
+| vcasc_start | 3 | 200 ns | 23 to 25 | 1.2 |
+| wakeup | 3 | 200 ns | 55 to 63 | 3.0 |
+| all | 405 | | | 225.2 |
 
-The calib bench took 268.8 CPU-minutes there, against 60.3 in the run of c29ec57, because the
-comparator's wider input pair had not brought its losing output to the rail 10 ns after the
-strobe, so every decision ran on to the read. The bench now stops 20 ns after the strobe, which
-brought a tt and a slow sample of that run back from 16 to 5 transients with the same code
-(`doc/calibration.rst`, `doc/bench_times.rst`).
+In the run of e1e2da9 the calib bench took 268.8 CPU-minutes (63.6 minutes for the whole
+`.ci/run`), because the comparator's wider input pair had not brought its losing output to the
+rail 10 ns after the strobe, so every decision ran on to the read. The bench now stops 20 ns after
+the strobe, and calib took 65.0 CPU-minutes here (`doc/calibration.rst`, `doc/bench_times.rst`).
 
 ## Packages
 
