@@ -203,7 +203,7 @@ after the strobe. A sample takes about 3 s.
      - 0 at every corner
      - the same run
 
-All of these ran on the working tree of this change (main after commit 062b254).
+All of these ran on the tree of commit 4ddebad (the comparator change), before the casc_bias changes.
 
 The first cut's comparator, run on the same offset bench, gives 1.55 mV at 0.33 V (200 samples),
 and 1.90 and 1.61 mV at 0.25 and 0.50 V (40 samples each). Its earlier figure of 3.3 to 3.5 mV came

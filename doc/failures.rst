@@ -583,3 +583,27 @@ Idle power of the divider and logic at fast after the ring correction
 - Cause: not traced. The divider bench's own power at fast moved only from 1.15 to 1.16 uW, so the
   4 uW appear only with the model's idle deck.
 - Fix: none yet.
+
+Every calibration decision ran on to the read
+---------------------------------------------
+
+- Seen in the ``.ci/run`` of e1e2da9: the calib bench took 268.8 CPU-minutes, 16 transients a
+  sample against 4 to 6, each log saying "not latched 10 ns after the strobe".
+- Cause: with the 16 um2 comparator pair the losing output takes more than 10 ns to reach its
+  rail, so the bench's early stop never held and every decision was simulated again up to the read.
+  The decisions and codes were right, only slow.
+- Fix: the early stop reads the latch 20 ns after the strobe. The ``.ci/run`` of 167c739 took
+  65.0 CPU-minutes for calib, 4 or 5 transients a sample, with every figure unchanged.
+
+Envelope dip at the first code step of the search
+-------------------------------------------------
+
+- Seen in the channel plot at fast of the ``.ci/run`` of 167c739 (``python3 -m harko.plot_channel``
+  on its run folder): at the step from code 1000 to 0100 (0.85 us) the envelope dips to about
+  90 mV for a few nanoseconds. The channel raw file at tt (``signoff sim signoff/harko.toml channel
+  --corner tt`` on commit 062b254) shows code 0000 for 66 ps there, because code3 falls before
+  code2 rises through their buffers.
+- Cause: two code bits change at one edge, so the stage passes through 0000 for an instant. Every
+  other step of the search changes one bit or adds a bit.
+- Fix: none. The dip ends within a few nanoseconds and the decision is read 83 ns later, so the
+  search is unaffected. A code register that changes its bits in one order is not built.
