@@ -156,12 +156,17 @@ end
 * new bit period after the one before, no gap may be longer than a bit period, and the stages that
 * the new tap closes must hold a Johnson state (even stages read inverted, at most one step between
 * ones and zeros). The state check stands in for a second 0.3 Mb/s pulse, which would take the run
-* to 7.2 us. Pulses are found from the samples first, so that no measure can fail.
+* to 7.2 us. Pulses are found from the samples first, and a measure that still fails leaves
+* rate_change_errors out.
 let settle = 6
 let t_up = -1
 meas tran t_up when v(up_in)=$&half rise=1
 let t_down = -1
 meas tran t_down when v(down_in)=$&half fall=1
+let missing = 0
+if t_up < 0 | t_down < 0
+  let missing = missing + 1
+end
 let change_times = vector(2)
 let change_times[0] = t_up
 let change_times[1] = t_down
@@ -190,6 +195,9 @@ foreach n 5 3
       * pulse in this period
       let level = -1
       meas tran level find v(pulse$n) at=$&sample
+      if level < -0.5
+        let missing = missing + 1
+      end
       let high = level gt half
       if high = 1 & was_high = 1
         let bad = bad + 1
@@ -206,6 +214,9 @@ foreach n 5 3
         let period_start = sample - 0.5 * period
         let pulse_rise = -1
         meas tran pulse_rise when v(pulse$n)=$&half rise=1 td=$&period_start
+        if pulse_rise < 0
+          let missing = missing + 1
+        end
         if sample + period lt t_stop
           let pulse_fall = -1
           meas tran pulse_fall when v(pulse$n)=$&half fall=1 td=$&pulse_rise
@@ -223,6 +234,9 @@ foreach n 5 3
         if $k <= stages
           let level = -1
           meas tran level find v(xdiv{$n}.g$k) at=$&sample
+          if level < -0.5
+            let missing = missing + 1
+          end
           let position = $k - 1
           let bit = abs((level gt half) - flips[position])
           if previous ge 0 & bit <> previous
@@ -250,6 +264,10 @@ end
 print ratio_errors
 print power_uw
 print width_error_ns
-print rate_change_errors
+if missing = 0
+  print rate_change_errors
+else
+  echo $&missing measures of the rate changes failed
+end
 .endc
 .end
