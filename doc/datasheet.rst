@@ -72,7 +72,9 @@ Ports
      - wake-up request, asynchronous, synchronised by two flip-flops
    * - data
      - input
-     - NRZ data, sampled by the divider once a bit
+     - NRZ data, launched on the falling edge of bit_clk. The divider retimes it on each falling
+       reference edge, so it must not change from half a reference period before bit_clk rises
+       until half a period after.
    * - rate[1:0]
      - input
      - 00, 01, 10, 11 for 3, 1.5, 0.75 and 0.3 Mb/s (the reference divided by 2, 4, 8 and 20)

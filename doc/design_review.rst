@@ -180,8 +180,8 @@ Review of the first cut
      - The units are sized at ss, 1.08 V, -40 C with the drain's layout loads, and the stage and the
        driver are drawn and extracted. Estimated pad and plate capacitances sit on the drain and on
        rf_out in ``harko_analog``. The extracted driver was dead at slow in the sign-off of commit
-       9e7c038 and was mended (``failures.rst``). Open: -1.59 dBm at the crossing ss, 1.08 V, 85 C
-       (pending ``crossing_slow_hot_power``).
+       9e7c038 and was mended (``failures.rst``). At ss, 1.08 V, 85 C code 15 gives
+       -0.47 dBm with the bleeder in casc_bias (crossings note).
      - ``pout_code15`` on the extracted cells in both configurations, met at the three corners in
        ``.ci/run`` of commits d605542 and 224fd89 (-0.21 dBm at slow).
    * - L4
