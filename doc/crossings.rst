@@ -448,7 +448,10 @@ same tree from a scratch copy of each bench under another subcircuit name, excep
      - 2.68
 
 At slow_hot the detector bench also gives 1.76 mV of ripple, 66.2 ns of upward and 207.2 ns of
-downward settling, all within their rows, and at tt 1.21 mV, 58.5 ns and 208.2 ns. The margins
+downward settling, all within their rows, and at tt 1.21 mV, 58.5 ns and 208.2 ns. On commit 33d5137, with
+Xpref_cancel in casc_bias, the detector bench at slow_hot gives a trip of 217.6 mV, 72.7 ns of
+upward and 219.2 ns of downward settling, and 2.12 mV of ripple, over its 2 mV row (pending
+``crossing_slow_hot_ripple``, ``failures.rst``); the carrier bench there gives -0.47 dBm at code 15. The margins
 that this change narrows are named here. At tt, code 6 now gives -4.17 dBm (-4.41 dBm before), so
 0.17 dB more at tt would move the code step to codes 5 and 6, which gave 1.47 dB in the sign-off
 of commit 96d2380. At fast_passives_wcs

@@ -607,3 +607,15 @@ Envelope dip at the first code step of the search
   other step of the search changes one bit or adds a bit.
 - Fix: none. The dip ends within a few nanoseconds and the decision is read 83 ns later, so the
   search is unaffected. A code register that changes its bits in one order is not built.
+
+Detector ripple over its row at ss, 1.08 V, 85 C after the pref charge cancel
+------------------------------------------------------------------------------
+
+- Seen in ``signoff sim signoff/crossings/harko.toml detector --corner slow_hot`` on commit
+  33d5137: ripple 2.12 mV against 2 mV, with the trip (217.6 mV) and both settling times within
+  their rows. The same bench on the working tree committed as 54f72cc had given 1.76 mV (``crossings.rst``).
+- Cause: Xpref_cancel in casc_bias. The same bench on the 33d5137 tree with the casc_bias of
+  54f72cc, which has no Xpref_cancel, gave 1.59 mV. How the cancel raises the ripple at that
+  corner was not read from the waveforms. At the sign-off corners the ripple on 33d5137 is 1.44,
+  1.29 and 1.92 mV at tt, slow and fast (``.ci/run`` of 33d5137).
+- Fix: none yet; pending as ``crossing_slow_hot_ripple``.

@@ -115,7 +115,10 @@ CI prints.
 
 The crossings of process, supply, temperature and passives that the three corners leave out are
 in `doc/crossings.rst`, run on earlier commits (named there): code-15 power at ss, 1.08 V, 85 C
-is -0.47 dBm with the bleeder in casc_bias, and the detector's trip there is 217.5 mV.
+is -0.47 dBm with the bleeder in casc_bias, and the detector's trip there is 217.5 mV. Both were
+read again on commit 33d5137 (-0.47 dBm and 217.6 mV, `signoff sim signoff/crossings/harko.toml
+carrier --corner slow_hot` and the same with `detector`), where the detector's ripple at that corner is 2.12 mV against
+2 mV and is pending (`crossing_slow_hot_ripple`).
 
 ![Output power against code](doc/datasheet/power_vs_code.png)
 
